@@ -12,14 +12,14 @@ XMP1   NA   INP  TAIL VDDA sg13_hv_pmos w=20u   l=0.5u  ng=1 as=6.8p ad=6.8p ps=
 XMP2   NB   INM  TAIL VDDA sg13_hv_pmos w=20u   l=0.5u  ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u           $ matched to XMP1
 
 * loads with positive feedback
-XMN3   NA   NA   VSS  VSS  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ diode load
-XMN4   NB   NB   VSS  VSS  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ diode load
-XMN5   NA   NB   VSS  VSS  sg13_hv_nmos w=2.4u  l=0.5u  ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u         $ 1.2x the diode: about 20 mV of hysteresis in comp_tb
-XMN6   NB   NA   VSS  VSS  sg13_hv_nmos w=2.4u  l=0.5u  ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u         $ 1.2x the diode: about 20 mV of hysteresis in comp_tb
+XMN3   NA   NA   VSS  VSS  sg13_hv_nmos w=2.5u l=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u           $ diode load, long and square for matching
+XMN4   NB   NB   VSS  VSS  sg13_hv_nmos w=2.5u l=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u           $ diode load, long and square for matching
+XMN5   NA   NB   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u         $ 1.14x the diode: 20 mV of hysteresis, 2 mV sigma
+XMN6   NB   NA   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u         $ 1.14x the diode: 20 mV of hysteresis, 2 mV sigma
 
 * second stage
-XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ half the side A current, keeps the budget
-XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ half the side B current, keeps the budget
+XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side A current, keeps the budget
+XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side B current, keeps the budget
 XMP9   NC   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror diode
 XMP10  NO   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror output, NO falls when INP > INM
 
