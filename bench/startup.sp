@@ -31,8 +31,13 @@ if ipeak > ihi
   end
 end
 
+* A reference that settles far from its 5 uA unit has not started, so its
+* settling time is not printed.
 let t_settle_us = tset*1e6
 let ibias_ua = iend*1e6
-print t_settle_us ibias_ua
+echo "ibias_ua = $&ibias_ua"
+if (ibias_ua > 2.5) & (ibias_ua < 10)
+  echo "t_settle_us = $&t_settle_us"
+end
 .endc
 .end
