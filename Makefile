@@ -16,7 +16,7 @@ COUNTER_NETLIST := build/counter/vfc_counter.spice
 all: build
 
 # ---- build -----------------------------------------------------------------
-build: counter decks
+build: counter decks layout
 
 counter: $(COUNTER_NETLIST)
 
@@ -30,6 +30,25 @@ decks: build/decks/nl.sp
 
 build/decks/nl.sp: bench/make_nl.py
 	$(PYTHON) bench/make_nl.py build/decks
+
+# ---- layout ----------------------------------------------------------------
+# vfc_amp from the kit's Magic generators, with EXTBlock added over rppd
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+AMP_GDS    := build/layout/vfc_amp.gds
+
+.PHONY: layout layout-plot
+layout: $(AMP_GDS)
+
+$(AMP_GDS): layout/vfc_amp.tcl layout/extblock.py
+	rm -rf build/layout/work
+	mkdir -p build/layout/work
+	cd build/layout/work && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../layout/vfc_amp.tcl < /dev/null > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/work/vfc_amp.gds $@
+
+layout-plot: $(AMP_GDS)
+	$(PYTHON_EXE) doc/plots/plot_layout.py $(AMP_GDS) doc/plots/vfc_amp_layout.png
 
 # ---- set-up ----------------------------------------------------------------
 setup: build/.python

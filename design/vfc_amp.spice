@@ -23,14 +23,9 @@ XM6  OUT  N1  VSS  VSS  sg13_hv_nmos w=24u l=1u ng=2  as=8.160p  ad=4.560p  ps=4
 XRZ  N1   NZ  VSS  rppd w=1u l=25u b=0                                                              $ 6.45 kohm, Miller zero on the PH2 second pole
 XCC  NZ   OUT cap_cmim w=25.77u l=25.77u                                                            $ 1.0 pF, GBW = gm1/Cc
 
-* packet capacitor
-XCREF CT  CB  cap_cmim w=40.77u l=40.77u                                                            $ 2.5 pF, f = VIN/(Rin Cref VREF)
-
-* wire load estimate
-CW1  N1   VSS 10f                                                                                   $ internal route
-CW2  DM   VSS 10f                                                                                   $ internal route
-CW3  TAIL VSS 10f                                                                                   $ internal route
-CW4  OUT  VSS 20f                                                                                   $ route to Cint and the comparator
-CW5  INN  VSS 10f                                                                                   $ internal route
-CW6  INP  VSS 10f                                                                                   $ internal route
+* packet capacitor, four units in a common-centroid array
+XCREF1 CT CB cap_cmim w=20.36u l=20.36u                                                             $ 0.625 pF, four give 2.5 pF for f = VIN/(Rin Cref VREF)
+XCREF2 CT CB cap_cmim w=20.36u l=20.36u                                                             $ unit of Cref
+XCREF3 CT CB cap_cmim w=20.36u l=20.36u                                                             $ unit of Cref
+XCREF4 CT CB cap_cmim w=20.36u l=20.36u                                                             $ unit of Cref
 .ends vfc_amp
