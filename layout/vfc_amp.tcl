@@ -162,9 +162,11 @@ foreach {dx dy} {-0.5 -0.5  0.5 -0.5  -0.5 0.5  0.5 0.5} {
 # ============================================================================
 # Input pair
 # ============================================================================
-# Columns d0..d14 carry N1 N1 T DM T N1 T DM T N1 T DM T N1 N1 (T = TAIL).
-# Fingers 1 4 5 8 9 12 are XM1 and 2 3 6 7 10 11 are XM2, a common centroid.
-# The end dummies take N1 on gate and both sides, so they are shorted and off.
+# Columns d0..d14 carry DM DM T N1 T DM T N1 T DM T N1 T DM DM (T = TAIL).
+# Fingers 2 3 6 7 10 11 are XM1 and 1 4 5 8 9 12 are XM2, a common centroid.
+# The end dummies take DM on gate and both sides, so they are shorted and off.
+# Their diffusion sits on DM, the low-impedance mirror node, because on N1 it
+# would load the first stage's output and lower the second pole.
 set nf 14
 set pitch [expr {1 + $SPACER_PITCH}]
 set n1_y   [expr {$PAIR_Y + $STRAP_PITCH}]
@@ -175,7 +177,7 @@ set bot_y  [expr {$PAIR_Y - 5 - $GATE_CONTACT}]
 set left   [expr {[column $PAIR_X $nf $pitch 0] - 0.4}]
 set right  [expr {[column $PAIR_X $nf $pitch $nf] + 0.4}]
 
-set pair_nets {N1 N1 TAIL DM TAIL N1 TAIL DM TAIL N1 TAIL DM TAIL N1 N1}
+set pair_nets {DM DM TAIL N1 TAIL DM TAIL N1 TAIL DM TAIL N1 TAIL DM DM}
 foreach net $pair_nets k [lsearch -all $pair_nets *] {
     set x [column $PAIR_X $nf $pitch $k]
     switch $net {
@@ -192,8 +194,8 @@ hwire m3 $tail_y $left $right $STRAP
 set gate_right 30.0
 hwire m3 $top_y $left $gate_right 0.4
 hwire m3 $bot_y $left $gate_right 0.4
-foreach j {1 4 5 8 9 12} { via via2 [finger $PAIR_X $nf $pitch $j] $top_y 0.2 0.2 }
-foreach j {2 3 6 7 10 11} { via via2 [finger $PAIR_X $nf $pitch $j] $bot_y 0.2 0.2 }
+foreach j {2 3 6 7 10 11} { via via2 [finger $PAIR_X $nf $pitch $j] $top_y 0.2 0.2 }
+foreach j {1 4 5 8 9 12} { via via2 [finger $PAIR_X $nf $pitch $j] $bot_y 0.2 0.2 }
 
 # dummy gates to their outer column on Metal2
 if {$pitch - $COLUMN_WIDTH / 2.0 - $BRIDGE_REACH < $MN_WIDE_SPACE} {
