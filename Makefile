@@ -72,6 +72,24 @@ bench: build
 nl-tight: build
 	signoff sim $(CONFIG) nl --corner typ -D nl_deck=nl_tight --out build/sim/nl_tight
 
+# power-up with VDDL ramped ahead of VDDA, at typ
+.PHONY: powerup-vddl-first stuck
+powerup-vddl-first:
+	signoff sim $(CONFIG) powerup --corner typ --at vddl_first=1 --out build/sim/powerup_vddl_first
+
+# The loop restarted from the two states in which reltol=1e-3 runs stopped
+# (doc/notes/38). These decks are not CI benches, so they run from a
+# configuration written under build/.
+STUCK_CONFIG := build/stuck/vfc_stuck.toml
+
+stuck:
+	mkdir -p build/stuck
+	printf 'include = "$(CONFIG)"\n' > $(STUCK_CONFIG)
+	printf '[[bench]]\nname = "stuck"\ndeck = "bench/stuck.sp"\n' >> $(STUCK_CONFIG)
+	printf '[[bench]]\nname = "stuck_dump"\ndeck = "bench/stuck_dump.sp"\n' >> $(STUCK_CONFIG)
+	signoff sim $(STUCK_CONFIG) stuck --corner typ --out build/sim/stuck
+	signoff sim $(STUCK_CONFIG) stuck_dump --corner typ --out build/sim/stuck_dump
+
 # ---- sign-off --------------------------------------------------------------
 signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
