@@ -72,6 +72,13 @@ bench: build
 nl-tight: build
 	signoff sim $(CONFIG) nl --corner typ -D nl_deck=nl_tight --out build/sim/nl_tight
 
+# terms of the transfer bow at the three corners, on the schematic (doc/notes/62)
+.PHONY: residual
+residual: build
+	for corner in typ slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) rin_vc residual --corner $$corner --schematic --out build/sim/residual_$$corner || exit 1; \
+	done
+
 # power-up with VDDL ramped ahead of VDDA, at typ
 .PHONY: powerup-vddl-first stuck
 powerup-vddl-first:
