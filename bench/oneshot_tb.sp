@@ -4,6 +4,7 @@
 .param vdd=3.3
 .param vddl=1.2
 .param trig_width=50n
+.param trig_period=1u
 
 * ============================================================================
 * supplies, bias and reference
@@ -19,7 +20,7 @@ RREF ref_s ref 50
 * ============================================================================
 * trigger: 50 ns pulses every 1 us, then held high in the second run
 * ============================================================================
-VTRG trig_s 0 pulse(0 {vdd} 3u 2n 2n {trig_width} 1u)
+VTRG trig_s 0 pulse(0 {vdd} 3u 2n 2n {trig_width} {trig_period})
 RTRG trig_s trig 50
 
 * ============================================================================
@@ -78,7 +79,10 @@ if (rises2 >= 6) & (rises3 >= 6)
 end
 
 * ---- trigger held high
+* The period grows with the width. A pulse wider than its period starts again
+* from 0 V at every period, which would step TRIG to 0 V each microsecond.
 alterparam trig_width = 100u
+alterparam trig_period = 200u
 reset
 tran 0.2n 9u 0 1n
 let vh = v(half)[length(v(half))-1]
