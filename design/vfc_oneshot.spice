@@ -33,7 +33,7 @@ XMPF3   Z3    IB    E3    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=
 XMNZ3   Z3    RSTG  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds Z low while CT is reset, masks the wake-up
 
 * comparator against TOS
-XMPEO   EO    ENB   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ supply switch, off while idle
+XMPEO   EO    ENO   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ supply switch, on only from 0.35 of VREF to the end of the dump
 XMPTO   TO    IB    EO    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 2.5 uA
 XMPAO   YO    TOS   TO    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
 XMPBO   XO    CT    TO    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
@@ -41,15 +41,23 @@ XMNCO   YO    YO    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=
 XMNDO   XO    YO    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMNEO   ZO    XO    VSS   VSS  sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the diode for zero systematic offset
 XMPFO   ZO    IB    EO    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second stage load 2.5 uA
-XMNZO   ZO    RSTG  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds Z low while CT is reset, masks the wake-up
+XMNZO   ZO    ENO   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds Z low while the comparator is off
+
+* enable of the comparator against TOS
+* The comparator is switched on only once CT has passed 0.35 of VREF, more than
+* 100 ns before it trips, so its 5 uA flows for less than half of the dump.
+XMNNEOA SNEO  DUMP  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ doubled for the series pair
+XMNNEOB ENO   C3    SNEO  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ doubled for the series pair
+XMPNEOA ENO   DUMP  VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMPNEOB ENO   C3    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
 
 * comparator outputs
-XMNI3A  C3B   Z3    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XMPI3A  C3B   Z3    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMNI3A  C3B   Z3    VSS   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current while Z slews
+XMPI3A  C3B   Z3    VDDA  VDDA sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current while Z slews
 XMNI3B  C3    C3B   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XMPI3B  C3    C3B   VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XMNIOA  COSB  ZO    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XMPIOA  COSB  ZO    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMNIOA  COSB  ZO    VSS   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current while Z slews
+XMPIOA  COSB  ZO    VDDA  VDDA sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current while Z slews
 
 * state latches
 XMNITR  TRIGB TRIG  VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
@@ -128,25 +136,31 @@ XMNIFOB FOUT_HV FOJ   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34
 XMPIFOB FOUT_HV FOJ   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the level shifter
 
 * gap delay after PH1
+* The three delays charge their capacitors from bias mirrors, not from weak
+* pull-ups, because a weak pull-up spread the gaps from under 10 ns (ff, cold)
+* to 29 ns (ss, hot) and the long ones took PH1 below 50 ns at f_max.
 XMNL1   L1    PH1   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
-XMPL1   L1    PH1   VDDA  VDDA sg13_hv_pmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up sets the 10 ns gap
+XMPL1C SL1   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias sets the delay
+XMPL1   L1    PH1   SL1   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
 XCL1    L1    VSS   cap_cmim w=5u l=5u $ delay capacitor
-XMNIL1  D1    L1    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XMPIL1  D1    L1    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMNIL1  D1    L1    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
+XMPIL1  D1    L1    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
 * S3 holds the top plate while S4 opens
 XMNL2   L2    PH2   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
-XMPL2   L2    PH2   VDDA  VDDA sg13_hv_pmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, PH3 stays on until S4's gate is down
-XCL2    L2    VSS   cap_cmim w=8u l=8u $ delay capacitor, 2.5x the gap delay
-XMNIL2  D2    L2    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XMPIL2  D2    L2    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMPL2C SL2   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias, PH3 stays on until S4's gate is down
+XMPL2   L2    PH2   SL2   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
+XCL2    L2    VSS   cap_cmim w=8u l=8u $ delay capacitor, about twice the gap delay
+XMNIL2  D2    L2    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
+XMPIL2  D2    L2    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
 * gap delay after PH3
 XMNL3   L3    PH3   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
-XMPL3   L3    PH3   VDDA  VDDA sg13_hv_pmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up sets the 10 ns gap
+XMPL3C SL3   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias sets the delay
+XMPL3   L3    PH3   SL3   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
 XCL3    L3    VSS   cap_cmim w=5u l=5u $ delay capacitor
-XMNIL3  D3    L3    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XMPIL3  D3    L3    VDDA  VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMNIL3  D3    L3    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
+XMPIL3  D3    L3    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
 * wiring
 CWIB      IB      VSS 20f

@@ -71,9 +71,9 @@ XSGP SELGND T0B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 XSGN SELGND T0B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
 * ---- input mux -------------------------------------------------------------
-XTIN X SELIN VIN VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ VIN gate, Ron well below 200 ohm
+XTIN X SELIN VIN VSS sg13_hv_nmos w=44u l=0.45u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ VIN gate: Ron change over 0 to 1.0 V is 31 ohm at ss, 3.0 V, 85 C (20u gave 67)
 XTIP X SELINB VIN VDDA sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ flattens Ron toward 1.2 V
-XTRN X SELREF VREF VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ reference tie, same as the VIN gate
+XTRN X SELREF VREF VSS sg13_hv_nmos w=44u l=0.45u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ reference tie, same as the VIN gate
 XTRP X SELREFB VREF VDDA sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ reference tie, same as the VIN gate
 XTGN X SELGND VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground tie, only sinks VIN/Rin-size currents
 
