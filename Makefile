@@ -97,6 +97,49 @@ stuck:
 	signoff sim $(STUCK_CONFIG) stuck --corner typ --out build/sim/stuck
 	signoff sim $(STUCK_CONFIG) stuck_dump --corner typ --out build/sim/stuck_dump
 
+# ---- crossings -------------------------------------------------------------
+# Each block's shortest bench at the four crossings of the corners, outside CI:
+# slow and hot, fast and cold at 3.0 V, and the passives crossed against the
+# transistors from a configuration written under build/. Figures go to
+# build/crossings/table.md, and a run that gives none makes the target fail.
+# Every run is on the schematic.
+CROSS_DIR     := build/crossings
+CROSS_CONFIG  := $(CROSS_DIR)/vfc_cross.toml
+CROSS_JOBS    ?= 3
+CROSSINGS     := slow_hot fast_cold ss_bcs ff_wcs
+CROSS_BENCHES := startup amp_ac amp_offset comp_tb oneshot_tb ls_tb switch_tb fs
+CROSS_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(CROSS_DIR)/$(c)/$(b).txt))
+CROSS_INPUTS  := $(wildcard design/*.spice) $(CONFIG)
+
+# each run keeps its command, what it printed and its exit status
+cross_run = mkdir -p $(@D); { echo '$$ $(1)'; $(1) 2>&1; echo "exit $$?"; } > $@.part; mv $@.part $@
+
+.PHONY: crossings crossings-config
+crossings-config: $(CROSS_CONFIG)
+
+$(CROSS_CONFIG): bench/make_crossings.py $(CONFIG) signoff/vfc.limits.toml
+	$(PYTHON) bench/make_crossings.py $(CONFIG) $@
+	signoff validate $@
+
+crossings: build crossings-config
+	$(MAKE) -j $(CROSS_JOBS) $(CROSS_DIR)/table.md
+
+$(CROSS_DIR)/table.md: $(CROSS_RUNS) bench/crossings_table.py
+	$(PYTHON) bench/crossings_table.py $(CROSS_DIR) --crossings $(CROSSINGS) \
+	  --benches $(CROSS_BENCHES) --config $(CONFIG) --out $@
+
+$(CROSS_DIR)/slow_hot/%.txt: bench/%.sp $(CROSS_INPUTS)
+	$(call cross_run,signoff sim $(CONFIG) $* --corner slow_cold --at temp=85 --samples 0 --schematic --out $(CROSS_DIR)/slow_hot/$*)
+
+$(CROSS_DIR)/fast_cold/%.txt: bench/%.sp $(CROSS_INPUTS)
+	$(call cross_run,signoff sim $(CONFIG) $* --corner fast_hot --at temp=-40 --at vdd=3.0 --samples 0 --schematic --out $(CROSS_DIR)/fast_cold/$*)
+
+$(CROSS_DIR)/ss_bcs/%.txt: bench/%.sp $(CROSS_INPUTS) $(CROSS_CONFIG)
+	$(call cross_run,signoff sim $(CROSS_CONFIG) $* --corner ss_bcs --schematic --out $(CROSS_DIR)/ss_bcs/$*)
+
+$(CROSS_DIR)/ff_wcs/%.txt: bench/%.sp $(CROSS_INPUTS) $(CROSS_CONFIG)
+	$(call cross_run,signoff sim $(CROSS_CONFIG) $* --corner ff_wcs --schematic --out $(CROSS_DIR)/ff_wcs/$*)
+
 # ---- sign-off --------------------------------------------------------------
 signoff: build
 	signoff run $(CONFIG) -j $(JOBS)

@@ -1,0 +1,3 @@
+include = "limits.toml"
+[library
+cells = ["vfc_oneshot"]
