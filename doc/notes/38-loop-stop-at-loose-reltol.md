@@ -6,7 +6,7 @@ With reltol loosened to 1e-3, the analog part without the counter stopped pulsin
 
 ## 38.2 Cause
 
-The simulator stopped, not the loop. Copies of the supply deck without the counter and of the fs deck were run at typ with reltol=1e-3 and otherwise the settings of bench/vfc_fixture.inc (ngspice -b on copies under build/, schematic, 2026-12-25). Every run ended with "Timestep too small ... trouble with node vref", and its waveform ends there, which reads as a FOUT that stopped pulsing. The time of the stop moved with the list of saved vectors alone, as in note 30. Each stop fell on the flip of a timing comparator inside the one-shot.
+The simulator stopped, not the loop. Copies of the supply deck without the counter and of the fs deck were run at typ with reltol=1e-3 and otherwise the settings of bench/vfc_fixture.inc (ngspice -b on copies under build/, design of commit 3518b6c on the schematic, 2026-12-25). Every run ended with "Timestep too small ... trouble with node vref", and its waveform ends there, which reads as a FOUT that stopped pulsing. The time of the stop moved with the list of saved vectors alone, as in note 30. Each stop fell on the flip of a timing comparator inside the one-shot.
 
 The runs at reltol=1e-3 and a 2 ns maximum step ended as follows.
 
@@ -26,10 +26,10 @@ The two states with a saved one-shot were then set up with `.ic` in short decks 
 | stuck.sp | ngspice -b, schematic | 553.4 ns | 1.01829 MHz |
 | stuck.sp at reltol=1e-3 | ngspice -b, schematic | 553.3 ns | 1.01824 MHz |
 | stuck_dump.sp | ngspice -b, schematic | 680.5 ns | 1.01829 MHz |
-| stuck.sp | `make stuck`, vfc_amp extracted | 553.4 ns | 1.0149 MHz |
-| stuck_dump.sp | `make stuck`, vfc_amp extracted | 681.1 ns | 1.0149 MHz |
+| stuck.sp | `make stuck`, commit d132532, vfc_amp extracted | 556.8 ns | 1.0147 MHz |
+| stuck_dump.sp | `make stuck`, commit d132532, vfc_amp extracted | 684.8 ns | 1.0147 MHz |
 
-The `make stuck` rows come from `signoff sim` at typ on 2026-12-25, with the extracted vfc_amp that the working tree held at that time and the other blocks on the schematic. The other rows are on the schematic.
+The ngspice rows were run on the design of commit 3518b6c, from which the states were taken, with every block on the schematic. The `make stuck` rows come from `signoff sim` at typ on 2026-12-25 with the one-shot of commit d132532, whose delays are charged from bias mirrors. Its new nodes are not in the `.ic` lists and are solved by the operating point. Those rows use the extracted vfc_amp and the other blocks on the schematic.
 
 ## 38.3 Finding
 
