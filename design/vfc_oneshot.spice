@@ -142,7 +142,7 @@ XMPIFOB FOUT_HV FOJ   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p
 XMNL1   L1    PH1   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
 XMPL1C SL1   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias sets the delay
 XMPL1   L1    PH1   SL1   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
-XCL1    L1    VSS   cap_cmim w=5u l=5u $ delay capacitor
+XCL1    L1    VSS   cap_cmim w=5.5u l=5.5u $ delay capacitor, gap above 11 ns in the whole circuit with ss and bcs
 XMNIL1  D1    L1    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
 XMPIL1  D1    L1    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
@@ -150,7 +150,7 @@ XMPIL1  D1    L1    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=
 XMNL2   L2    PH2   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
 XMPL2C SL2   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias, PH3 stays on until S4's gate is down
 XMPL2   L2    PH2   SL2   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
-XCL2    L2    VSS   cap_cmim w=8u l=8u $ delay capacitor, about twice the gap delay
+XCL2    L2    VSS   cap_cmim w=7.5u l=7.5u $ delay capacitor, trimmed so that f_max keeps its margin
 XMNIL2  D2    L2    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
 XMPIL2  D2    L2    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
@@ -158,7 +158,7 @@ XMPIL2  D2    L2    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=
 XMNL3   L3    PH3   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast reset
 XMPL3C SL3   IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA from the bias sets the delay
 XMPL3   L3    PH3   SL3   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch on the drain side keeps IB quiet
-XCL3    L3    VSS   cap_cmim w=5u l=5u $ delay capacitor
+XCL3    L3    VSS   cap_cmim w=5.5u l=5.5u $ delay capacitor, gap above 11 ns in the whole circuit with ss and bcs
 XMNIL3  D3    L3    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
 XMPIL3  D3    L3    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
 
