@@ -39,18 +39,26 @@ meas tran vgmax max v(xdut.vg) from=$&ta to=$&tb
 meas tran vgmin min v(xdut.vg) from=$&ta to=$&tb
 meas tran cbmin min v(xdut.cb) from=$&ta to=$&tb
 meas tran tos trig v(xdut.ph2) val=$&half rise=2 td=4u targ v(xdut.ph2) val=$&half fall=2 td=4u
+
+* non-overlap around the second packet, with the one-shot on the macro's bias
+meas tran t1f when v(xdut.ph1)=$&half fall=2 td=4u
+meas tran t2r when v(xdut.ph2)=$&half rise=1 td=$&t1f
+meas tran t3f when v(xdut.ph3)=$&half fall=1 td=$&t2r
+meas tran t1r when v(xdut.ph1)=$&half rise=1 td=$&t3f
 let vg_open_mv = vgop*1000
 let vg_max_mv = vgmax*1000
 let vg_min_mv = vgmin*1000
 let cb_min_mv = cbmin*1000
 let tos_ns = tos*1e9
+let gap12_ns = (t2r - t1f)*1e9
+let gap31_ns = (t1r - t3f)*1e9
 
 * over range: the output must keep running at f_max
 meas tran tc when v(fout)=0.5 rise=1 td=15u
 meas tran td when v(fout)=0.5 rise=4 td=15u
 let f_1v2_mhz = 3/(td - tc)/1e6
 
-print f_fs_mhz vg_open_mv vg_max_mv vg_min_mv cb_min_mv tos_ns f_1v2_mhz
+print f_fs_mhz vg_open_mv vg_max_mv vg_min_mv cb_min_mv tos_ns f_1v2_mhz gap12_ns gap31_ns
 
 * the packet waveforms, for doc/plots/plot_packet.py
 set wr_singlescale

@@ -6,7 +6,9 @@ The plan of the macro was reviewed twice by working concrete cases through it
 at the worst corner. R1 to R9 come from the first review and were fixed in the
 plan before the circuit was drawn. R10 and R11 come from a second reading of
 the plan and the specification, with nothing simulated; both held, and each
-now has its own bench run. The table gives each failing case, its severity,
+now has its own bench run. R12 to R16 come from a review of the first circuit,
+its netlists, benches, packet waveforms and residual plot. R17 and R18 were
+found by the mismatch runs and by a planted fault that followed that review. The table gives each failing case, its severity,
 the fix and the row or run that covers it. Rows are those of
 ``signoff/vfc.toml`` and its included limits.
 
@@ -99,6 +101,71 @@ the fix and the row or run that covers it. Rows are those of
        VIN at 1.0 V checks node X and the current drawn from VIN.
      - testmode bench: ref_test, test_ground_x and test_ground_vin_current
        rows at every corner
+
+   * - R12
+     - serious
+     - With reltol 1e-3 the analog part stopped pulsing after 4.4 us. A
+       converter whose loop can stop gives no output at all.
+     - None in the circuit. Every stop was the solver's "Timestep too small"
+       at a flip of a one-shot timing comparator, a 0.5 ns maximum step ran
+       through, and the stopped states, set up by ``.ic``, run on. The
+       one-shot has no state that holds. The benches keep reltol 1e-4 and a
+       2 ns maximum step (doc/notes/38).
+     - ``make stuck`` (bench/stuck.sp and bench/stuck_dump.sp at typ)
+   * - R13
+     - serious
+     - Every whole-circuit deck started from VINT = 1.06 V with ``uic``, so
+       the macro had never been powered up from 0 V.
+     - The powerup bench ramps VDDA and then VDDL from 0 V over 10 us each,
+       with VREF rising with VDDA, VIN at 1.0 V and no initial condition.
+     - powerup_settle row (50 us) at every corner;
+       ``make powerup-vddl-first`` for the other supply order at typ
+   * - R14
+     - minor
+     - bench/amp_ac.sp and bench/amp_offset.sp carried the same 40-line
+       fixture, so a change to one could miss the other.
+     - One include, bench/amp_fixture.inc. Both benches gave the same
+       figures at typ before and after.
+     - amp_gain, amp_phase_margin and amp_offset rows
+   * - R15
+     - serious
+     - os_current was 14.79 of 15 uA at fast_hot and 16.72 uA with fast
+       devices and slow passives; vin_gate_ron_change was 39.69 of 40 ohm at
+       slow_cold and 66.56 ohm slow and hot.
+     - The one-shot's second timer comparator runs only while it is needed,
+       its delays charge from bias mirrors, and the VIN gate NMOS is 44 um
+       wide (doc/notes/50 to 53). Each row keeps at least 10% margin at the
+       corners and the crossings.
+     - os_current, vin_gate_ron_change and the new rows
+       vin_gate_ron_change_hot, os_gap_12_cold and os_gap_31_cold; the
+       whole circuit's gaps on the macro's bias in rows packet_gap_12 and
+       packet_gap_31; ``make crossings``
+   * - R16
+     - minor
+     - The best-fit residual had the same bow at every corner to within
+       0.001% of full scale, so its cause was not the amplifier or the
+       switches as such.
+     - None needed. The bow is the ramp's velocity error at VG when S4
+       opens (92% at typ) and the VIN gate's resistance change (8%). Rin's
+       voltage coefficient and VREF's source drop do not reach it
+       (doc/notes/62).
+     - ``make residual``; nonlinearity row
+   * - R17
+     - serious
+     - Under mismatch the comparator's hysteresis ran from 6 to 47 mV over
+       20 samples (sigma 11.7 mV), because its cross-coupled loads were
+       1 um2 devices.
+     - Loads of 2.5 um by 2.5 um, a ratio of 1.14 (doc/notes/60).
+     - comp_hysteresis_mismatch row (20 samples, mean and 3 sigma) and the
+       one-shot's mismatch rows
+   * - R18
+     - minor
+     - With the start-up kick wired to the wrong node the reference never
+       started, but the startup bench still printed a settling time that met
+       its row at slow_cold.
+     - The bench prints the settling time only where the final current lies
+       between 2.5 and 10 uA (doc/notes/61).
+     - ref_startup row; planted fault bias_kick_on_nb
 
 Runs
 ====
