@@ -142,17 +142,19 @@ $(CROSS_DIR)/ff_wcs/%.txt: bench/%.sp $(CROSS_INPUTS) $(CROSS_CONFIG)
 
 # ---- sign-off --------------------------------------------------------------
 signoff: build
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIG) signoff/vfc_amp.toml; do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending
 
-# the plots of doc/plots: the nonlinearity from the nl runs of the last
-# sign-off, one packet from the last `make bench BENCH=fs` at CORNER
+# the plots of doc/plots: the nonlinearity and one packet at CORNER, both
+# from the last sign-off of vfc.toml
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/plot_nl.py build/signoff/vfc/spec/nl doc/plots/nl_residual.png
-	$(PYTHON) doc/plots/plot_packet.py build/sim/fs/spec/fs/$(CORNER)/fs_packet.dat doc/plots/packet.png
+	$(PYTHON) doc/plots/plot_packet.py build/signoff/vfc/spec/fs/$(CORNER)/fs_packet.dat doc/plots/packet.png
 
 clean:
 	rm -rf build
