@@ -146,9 +146,8 @@ the fix and the row or run that covers it. Rows are those of
        0.001% of full scale, so its cause was not the amplifier or the
        switches as such.
      - None needed. The bow is the ramp's velocity error at VG when S4
-       opens (92% at typ) and the VIN gate's resistance change (8%). Rin's
-       voltage coefficient and VREF's source drop do not reach it
-       (doc/notes/62).
+       opens (92% at typ) and a term on the input side (8%). Rin's voltage
+       coefficient and VREF's source drop do not reach it (doc/notes/62).
      - ``make residual``; nonlinearity row
    * - R17
      - serious
