@@ -52,7 +52,7 @@ def main(argv):
     ax.axhline(0.0, color="grey", linewidth=0.5)
     ax.set_xlabel("VIN (V)")
     ax.set_ylabel("residual (% of full scale)")
-    ax.set_title("Best-fit residual of f(VIN), schematic")
+    ax.set_title("Best-fit residual of f(VIN)")
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)

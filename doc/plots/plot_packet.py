@@ -56,7 +56,7 @@ def main(argv):
     axes[3].set_ylabel("V")
     axes[3].set_xlabel("ns after the FOUT rise")
     axes[3].legend(fontsize=7)
-    axes[0].set_title("One packet at VIN = 1.0 V, schematic")
+    axes[0].set_title("One packet at VIN = 1.0 V, typ")
     fig.tight_layout()
     fig.savefig(out)
     return 0
