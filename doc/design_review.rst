@@ -169,40 +169,70 @@ the fix and the row or run that covers it. Rows are those of
 Runs
 ====
 
-The figures below come from ``signoff run signoff/vfc.toml -j 8`` on 2026-12-25
-(commit 671bec5), on the schematic with no layout extracted. Each gives the
-typical corner first, then the worst of typ, slow_cold and fast_hot where the
-row runs at all three.
+The figures below come from ``.ci/run`` on a clean clone of commit d74a63f on
+2026-12-25, which ran ``signoff run`` on signoff/vfc.toml and
+signoff/vfc_amp.toml. vfc_amp was its extracted layout, the other blocks their
+SPICE netlists. Each gives the typical corner first, then the worst of typ,
+slow_cold and fast_hot where the row runs at all three.
 
 R1
-  ``vg_open_mv`` -1.96 mV at typ, -2.93 mV at fast_hot; amplifier unity-gain
-  frequency 28.98 MHz at typ, 24.41 MHz at slow_cold. nonlinearity 0.0109% of
-  full scale at typ, 0.0115% at slow_cold; transfer_mid +0.0361% at typ.
+  ``vg_open_mv`` -1.98 mV at typ, -3.00 mV at fast_hot; amplifier GBW
+  28.92 MHz at typ, 24.37 MHz at slow_cold. nonlinearity 0.0103% of full
+  scale at typ, 0.0107% at slow_cold; transfer_mid +0.0354% at typ.
 R2
-  packet_vg_high 17.81 mV at typ, 18.36 mV at fast_hot; packet_vg_low
-  -32.34 mV at typ, -42.38 mV at fast_hot.
+  packet_vg_high 17.81 mV at typ, 18.60 mV at fast_hot; packet_vg_low
+  -33.78 mV at typ, -44.33 mV at fast_hot.
 R3
-  packet_bottom_plate -132.8 mV at typ, -138.0 mV at fast_hot.
+  packet_bottom_plate -111.4 mV at typ, -121.9 mV at fast_hot.
 R4
-  os_pulse 300.4 ns at typ, from 257.9 (fast_hot) to 345.7 ns (slow_cold);
-  packet_tos 299.8 ns at typ; os_fmax 2.241 MHz at typ, 1.961 MHz at
-  slow_cold; overrange 1.222 MHz at typ, 1.019 MHz at slow_cold.
+  os_pulse 300.9 ns at typ, from 259.0 (fast_hot) to 345.8 ns (slow_cold);
+  packet_tos 300.2 ns at typ; os_fmax 2.208 MHz at typ, 1.944 MHz at
+  slow_cold; overrange 1.217 MHz at typ, 1.016 MHz at slow_cold.
 R5
   not run: the counter bench is not built yet.
 R6
-  amp_ac prints ``vint`` = 1.06 V at every corner, and amp_offset in its
-  typical samples; amp_gain
-  86.91 dB at typ, 85.16 dB at fast_hot; amp_offset 3 sigma -4.08 mV over 50
-  samples at typ.
+  amp_ac prints ``vint`` = 1.06 V at every corner, and amp_offset in each of
+  its 50 samples; amp_gain 86.91 dB at typ, 85.16 dB at fast_hot;
+  amp_phase_margin 68.17 deg at typ, 66.53 deg at fast_hot; amp_offset mean
+  and 3 sigma from -3.54 to +2.96 mV over 50 samples at typ.
 R7
-  transfer_mid +0.0361% of full scale at typ; amp_gain as under R6.
+  transfer_mid +0.0354% of full scale at typ; amp_gain as under R6.
 R8
-  four 5 pF units in design/vfc.spice; no layout drawn, so no DRC run.
+  four 5 pF units in design/vfc.spice, not drawn. Cref, drawn in vfc_amp as
+  four 20.36 um cap_cmim units, passed drc in signoff/vfc_amp.toml.
 R9, R10
   tsel_recovery at 3.6 V: VINT parked at 3.60 V, and every period within 0.1%
-  of the settled period from the first packet on, 22.36 us after the change at
-  typ, 24.87 us at slow_cold.
+  of the settled period from the first packet on, 22.38 us after the change at
+  typ, 24.90 us at slow_cold.
 R11
-  ref_test -0.0210% of full scale at typ, -0.0240% at fast_hot, with VIN at
-  0 V; test_ground_x below 0.001 mV and test_ground_vin_current below 0.04 nA
+  ref_test -0.0214% of full scale at typ, -0.0238% at fast_hot, with VIN at
+  0 V; test_ground_x below 0.001 mV and test_ground_vin_current below 0.15 nA
   at every corner, with VIN at 1.0 V.
+R12
+  ``make stuck`` at typ (design of commit d132532, extracted vfc_amp): the
+  loop ran on from both stopped states, first FOUT pulse after 557 and
+  685 ns, then 1.0147 MHz.
+R13
+  powerup_settle 0.53 us at typ, 0.20 us at slow_cold, 0.34 us at fast_hot;
+  with VDDL first, 5.57 us at typ (``make powerup-vddl-first``, design of
+  commit d132532).
+R14
+  amp_ac and amp_offset gave the same figures at typ before and after the
+  include (gain 86.912 dB, phase margin 70.993 deg, offset 3 sigma
+  -4.08 mV, on the schematic of commit 3518b6c).
+R15
+  os_current 10.78 uA at typ, 11.40 uA at fast_hot; vin_gate_ron_change
+  14.10 ohm at typ, 18.87 ohm at slow_cold, and vin_gate_ron_change_hot
+  31.00 ohm; os_gap_12_cold and os_gap_31_cold 18.95 and 18.06 ns;
+  packet_gap_12 and packet_gap_31 14.62 and 13.77 ns at fast_hot. At the
+  crossings (``make crossings``, schematic, commit 34efef9) os_current was at
+  most 12.45 uA and the VIN gate's change at most 31.0 ohm.
+R16
+  ``make residual`` on the schematic of commit d74a63f: curvature -833 ppm/V
+  at typ, 92% from VG at S4 opening, 8% from the input side.
+R17
+  comp_hysteresis_mismatch mean and 3 sigma from 14.79 to 26.48 mV over 20
+  samples at typ; comp_hysteresis 20.00 mV at typ, from 19.08 to 20.08 mV.
+R18
+  ref_startup 8.92 us at typ, 9.05 us at slow_cold; the planted fault
+  bias_kick_on_nb was caught.
