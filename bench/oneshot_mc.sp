@@ -37,7 +37,7 @@ tran 0.2n 4.2u 0 1n
 let vh = v(half)[length(v(half))-1]
 
 * third packet only; the first two settle the timer and the latches
-* Edges are counted once VDDA is up, because some mismatch samples fire one
+* Edges are counted once VDDA is up, because a mismatch sample can fire one
 * harmless packet while VDDA ramps through about 1.6 V.
 let n = length(v(ph2))
 let up2 = v(ph2) gt vh

@@ -68,9 +68,10 @@ SIGNOFF PASS. The verdict on vfc.toml was SIGNOFF OPEN: 42 of its 49 rows were m
 and the 7 that failed are the pending rows whose benches are not built yet. The rows
 ran at three corners: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow
 passives) and fast_hot (ff, 3.6 V, 85 C, fast passives). tsel_recovery runs at 3.6 V
-at each of them, and the rows with a temperature in their name at the other end of
-the range. A dash is a corner that the row does not ask for, and a mismatch row
-gives mean and 3 sigma of its samples at typ.
+at each of them. The rows whose names end in _hot or _cold run at one corner with its
+temperature moved to the other end of the range (85 C or -40 C). A dash is a corner
+that the row does not ask for, and a mismatch row gives mean and 3 sigma of its
+samples at typ.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -198,9 +199,12 @@ scale, more than the 0.1% of that row, so a tester that checks mid-scale against
 two-point line must calibrate the zero point first.
 
 The short decks comp_mc and oneshot_mc run 20 fixed-seed samples each for the rows
-of section 2.1 that depend on matching. In 3 of the 20 one-shot samples one packet
-fires while VDDA ramps through about 1.6 V at power-up. It is harmless, because the
-tester discards the first words, and the deck counts packets from 1.2 us on.
+of section 2.1 that depend on matching. With the one-shot of commit eac7754, 3 of
+the 20 one-shot samples fired one packet while VDDA ramped through about 1.6 V at
+power-up. Such a packet is harmless, because the tester discards the first words,
+and the deck counts packets from 1.2 us on. With the current one-shot none of the 20
+samples of the run of section 2.1 fired early (the same decks rerun by hand with
+the early edges counted, 2026-12-25).
 
 ### 2.4 Crossings
 
@@ -303,8 +307,12 @@ vfc_amp). As PH1 falls, both plates of Cref step down together, the charge that 
 and S2 release as they open. S4's gate then ramps up, the sink's enable ramps after
 it, and the top plate falls to VSS while VG stays within +17.8 and -33.8 mV. PH3
 closes S3 once the top plate is down, PH2 falls, S4's gate ramps down, and PH3 opens
-about 30 ns later. VINT first follows VG's dip through Cint, then rises by the
-packet and ramps down again until the comparator trips.
+about 30 ns later. As S3 opens, its channel charge pulls both plates down to about
+-74 mV with S4 already off. When PH1 rises, the gate edges of S1 and S2 lift both
+plates by up to 0.38 V for a few nanoseconds before they settle to VREF and VSS.
+S4's gate is then at 0 V, so neither step reaches VG, and both are the same in every
+packet. VINT first follows VG's dip through Cint, then rises by the packet and ramps
+down again until the comparator trips.
 
 ### 2.7 Not run yet
 
