@@ -17,12 +17,12 @@
 .subckt fixture vdda vamp vload vref_src work vg oa vint ph1 ph2 ph3
 
 * bias and the one-shot's input diode
-XB    vdda 0 ib_amp ib_comp ib_os ib_sw vfc_bias
+XB    vdda 0 ib_amp ib_comp ib_os ib_sw 0 vdda vfc_bias
 XOSD  ib_os ib_os vload vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference and switches, VIN selected
 RREF  vref_src vref 50
-XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw vfc_switch
+XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
 * amplifier, Rin and Cint as at the top level
 XA    vamp 0 0 vg oa ib_amp ct cb vfc_amp
@@ -37,7 +37,7 @@ CWG   vg 0 30f
 CWI   vint 0 100f
 
 * comparator on VINT, loaded by the one-shot's input inverter
-XCMP  vdda 0 vref vint ib_comp cmp vfc_comp
+XCMP  vdda 0 vref vint ib_comp cmp 0 vdda vfc_comp
 XTRN  trigb cmp 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTRP  trigb cmp vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -19,7 +19,7 @@ VRAMP ramp 0 pwl(0 1.05 0.3u 1.05 2.3u 0.97 2.5u 0.97 4.5u 1.05)
 RRAMP ramp inm 50
 
 * ---- comparator, loaded by the one-shot's trigger inverter -----------------
-XCMP vdda 0 inp inm ib out vfc_comp
+XCMP vdda 0 inp inm ib out 0 vdda vfc_comp
 XTRN trigb out 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTRP trigb out vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 CWT  trigb 0 5f

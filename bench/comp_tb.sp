@@ -36,13 +36,13 @@ RSTEP step inm_s 50
 * ============================================================================
 * comparators, each loaded by a one-shot
 * ============================================================================
-XCR vdda 0 inp inm_r ib  out_r vfc_comp
-XCS vdds 0 inp inm_s ibs out_s vfc_comp
+XCR vdda 0 inp inm_r ib  out_r 0 vdda vfc_comp
+XCS vdds 0 inp inm_s ibs out_s 0 vdds vfc_comp
 VDDS vdds 0 {vdd}
 IIBS ibs 0 5u
 
-XOR vddo 0 out_r refo ibor ph1r ph2r ph3r foutr vfc_oneshot
-XOS vddo 0 out_s refo ibos ph1s ph2s ph3s fouts vfc_oneshot
+XOR vddo 0 out_r refo ibor ph1r ph2r ph3r foutr 0 vddo vfc_oneshot
+XOS vddo 0 out_s refo ibos ph1s ph2s ph3s fouts 0 vddo vfc_oneshot
 VREFO refo_s 0 1.0
 RREFO refo_s refo 50
 IIBOR ibor 0 pwl(0 0 1u 5u)

@@ -21,7 +21,7 @@ VTRG trig_s 0 pulse(0 {vdd} 1.5u 2n 2n 50n 1u 3)
 RTRG trig_s trig 50
 
 * ---- one-shot with the switch loads, level shifter and flip-flop ------------
-XOS vdda 0 trig ref ib ph1 ph2 ph3 fout vfc_oneshot
+XOS vdda 0 trig ref ib ph1 ph2 ph3 fout 0 vdda vfc_oneshot
 CPH1 ph1  0 60f
 CPH2 ph2  0 60f
 CPH3 ph3  0 40f

@@ -26,7 +26,7 @@ RTRG trig_s trig 50
 * ============================================================================
 * one-shot, switch loads and the level shifter with its flip-flop
 * ============================================================================
-XOS vdda 0 trig ref ib ph1 ph2 ph3 fout vfc_oneshot
+XOS vdda 0 trig ref ib ph1 ph2 ph3 fout 0 vdda vfc_oneshot
 CPH1 ph1  0 60f
 CPH2 ph2  0 60f
 CPH3 ph3  0 40f

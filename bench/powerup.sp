@@ -33,11 +33,13 @@ VTS0 tsel0_src 0 0
 RTS0 tsel0_src tsel0 50
 VTS1 tsel1_src 0 0
 RTS1 tsel1_src tsel1 50
+VPDS pd_src 0 0
+RPD  pd_src pd 50
 
 * ============================================================================
 * Macro and FOUT load
 * ============================================================================
-XDUT  vdda 0 vddl vin vref tsel0 tsel1 fout vfc
+XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
 XLOAD fout_q fout_qn fout fout_qn vddl vddl 0 sg13g2_dfrbp_1
 CWFOUT fout 0 20f
 

@@ -6,7 +6,7 @@
 VDDA vdda 0 pwl(0 0 10u {vdd})
 
 * ---- reference and its loads -----------------------------------------------
-XB vdda 0 ib_amp ib_comp ib_os ib_sw vfc_bias
+XB vdda 0 ib_amp ib_comp ib_os ib_sw 0 vdda vfc_bias
 VM1 vdda l_amp 0
 XL1 ib_amp ib_amp l_amp vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL2 ib_comp ib_comp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -16,8 +16,10 @@ VTS0  tsel0_src 0 0
 RTS0  tsel0_src tsel0 50
 VTS1  tsel1_src 0 0
 RTS1  tsel1_src tsel1 50
+VPDS  pd_src 0 0
+RPD   pd_src pd 50
 
-XDUT vdda 0 vddl vin vref tsel0 tsel1 fout vfc
+XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
 CWFOUT fout 0 20f
 
 * ============================================================================

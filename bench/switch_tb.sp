@@ -5,7 +5,7 @@
 
 * ---- supplies, bias, controls ----------------------------------------------
 VDDA vdda 0 {vdd}
-XB vdda 0 ib_amp ib_comp ib_os ib_sw vfc_bias
+XB vdda 0 ib_amp ib_comp ib_os ib_sw 0 vdda vfc_bias
 XL1 ib_amp ib_amp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL2 ib_comp ib_comp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL3 ib_os ib_os vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -20,7 +20,7 @@ VREF vref 0 1.0
 VIN vin 0 0
 IX x 0 10u
 VVG vg 0 0
-XSW vdda 0 vin vref x vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw vfc_switch
+XSW vdda 0 vin vref x vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw 0 vdda vfc_switch
 CCT ct 0 2.5p
 
 .control

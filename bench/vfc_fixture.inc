@@ -11,8 +11,12 @@ VDDL vddl 0 pwl(0 0 50n {vddl})
 VREFS vref_src 0 pwl(0 0 50n 1.0)
 RREF vref_src vref 50
 
+* ---- power-down held off ---------------------------------------------------
+VPDS pd_src 0 0
+RPD  pd_src pd 50
+
 * ---- macro -----------------------------------------------------------------
-XDUT vdda 0 vddl vin vref tsel0 tsel1 fout vfc
+XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
 
 * The loop has no DC operating point while the one-shot retriggers, so the
 * transients start from .ic values with uic. The 50 ns supply ramp lets the

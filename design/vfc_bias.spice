@@ -1,7 +1,7 @@
 * ============================================================================
 * vfc_bias.spice   beta-multiplier current reference
 * ============================================================================
-.subckt vfc_bias VDDA VSS IB_AMP IB_COMP IB_OS IB_SW
+.subckt vfc_bias VDDA VSS IB_AMP IB_COMP IB_OS IB_SW PDH PDB
 
 * ---- core ------------------------------------------------------------------
 XMP1 PB PB VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for mirror accuracy at 5 uA

@@ -1,7 +1,7 @@
 * ============================================================================
 * vfc_comp.spice  continuous-time comparator with hysteresis
 * ============================================================================
-.subckt vfc_comp VDDA VSS INP INM IB OUT
+.subckt vfc_comp VDDA VSS INP INM IB OUT PDH PDB
 
 * bias
 XMPB   IB   IB   VDDA VDDA sg13_hv_pmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ diode for the 5 uA sink, node near 2.3 V

@@ -1,7 +1,7 @@
 * ============================================================================
 * vfc_oneshot.spice  level-retriggered one-shot with phase drivers
 * ============================================================================
-.subckt vfc_oneshot VDDA VSS TRIG VREF IB PH1 PH2 PH3 FOUT_HV
+.subckt vfc_oneshot VDDA VSS TRIG VREF IB PH1 PH2 PH3 FOUT_HV PDH PDB
 
 * bias
 XMPB    IB    IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode for the 5 uA sink

@@ -1,7 +1,7 @@
 * ============================================================================
 * vfc_switch.spice   packet switches, input mux and test ties
 * ============================================================================
-.subckt vfc_switch VDDA VSS VIN VREF X VG CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB
+.subckt vfc_switch VDDA VSS VIN VREF X VG CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB PDH PDB
 
 * ---- packet switches -------------------------------------------------------
 XS1 CT PH1 VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ S1, ~1 kohm, tau 2.5 ns with Cref

@@ -7,10 +7,10 @@
 .subckt front_end vdda vref vin vg vint x ct cb ph1 ph2 ph3 ib_os
 
 * ---- bias ------------------------------------------------------------------
-XB    vdda 0 ib_amp ib_comp ib_os ib_sw vfc_bias
+XB    vdda 0 ib_amp ib_comp ib_os ib_sw 0 vdda vfc_bias
 
 * ---- switches, VIN selected ------------------------------------------------
-XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw vfc_switch
+XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
 * ---- integrator ------------------------------------------------------------
 XA    vdda 0 0 vg vint ib_amp ct cb vfc_amp
@@ -23,7 +23,7 @@ CWVG  vg 0 20f
 CWVI  vint 0 20f
 
 * ---- comparator on VINT, loaded by the one-shot's input inverter -----------
-XCMP  vdda 0 vref vint ib_comp cmp vfc_comp
+XCMP  vdda 0 vref vint ib_comp cmp 0 vdda vfc_comp
 XTRN  trigb cmp 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTRP  trigb cmp vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends front_end

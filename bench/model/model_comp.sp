@@ -8,7 +8,7 @@
 VDDA  vdda 0 pwl(0 0 50n {vdd})
 VREFS vref_src 0 pwl(0 0 50n 1.0)
 RREF  vref_src vref 50
-XB    vdda 0 iba ibc ibo ibs vfc_bias
+XB    vdda 0 iba ibc ibo ibs 0 vdda vfc_bias
 XDA   iba iba vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDS   ibs ibs vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VDDL  vddl 0 pwl(0 0 50n {vddl})
@@ -21,8 +21,8 @@ BIN   vint_src 0 v = v(sel) > 0.5 ? v(step) : v(ramp)
 RIN   vint_src vint 50
 
 * ---- comparator loaded by the one-shot -------------------------------------
-XCMP  vdda 0 vref vint ibc cmp vfc_comp
-XOS   vdda 0 cmp vref ibo ph1 ph2 ph3 fout_hv vfc_oneshot
+XCMP  vdda 0 vref vint ibc cmp 0 vdda vfc_comp
+XOS   vdda 0 cmp vref ibo ph1 ph2 ph3 fout_hv 0 vdda vfc_oneshot
 CP1   ph1 0 60f
 CP2   ph2 0 60f
 CP3   ph3 0 40f

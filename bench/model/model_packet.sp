@@ -22,7 +22,7 @@ RTRG  trig_src trig 50
 
 * ---- front end, one-shot and its output stage ------------------------------
 XF    vdda vref vin vg vint x ct cb ph1 ph2 ph3 ibos front_end
-XOS   vdda 0 trig vref ibos ph1 ph2 ph3 fout_hv vfc_oneshot
+XOS   vdda 0 trig vref ibos ph1 ph2 ph3 fout_hv 0 vdda vfc_oneshot
 XLS   vdda vddl 0 fout_hv fout vfc_ls
 CWFO  fout 0 20f
 CWP1  ph1 0 15f
