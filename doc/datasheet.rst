@@ -62,6 +62,9 @@ vfc_amp is also drawn (section 13).
        gate, and the test ties to VSS and VREF
    * - vfc_ls
      - HV inverter on VDDL followed by a thin-oxide inverter
+   * - vfc_lsup
+     - power-down shifter from VDDL up to VDDA, ratioed so that a missing
+       VDDL asserts power-down (section 15)
    * - vfc_counter
      - test counter in SystemVerilog on sg13g2_stdcell (section 12)
 
@@ -85,7 +88,7 @@ The macro ``vfc`` has the pins in the next table.
      - ground and substrate
    * - VDDL
      - 1.08 to 1.32 V
-     - output stage supply
+     - output stage and PD input supply
    * - VIN
      - 0 to 1.0 V
      - input, 400 kohm to VG; up to 1.2 V keeps FOUT running
@@ -95,6 +98,10 @@ The macro ``vfc`` has the pins in the next table.
    * - TSEL[1:0]
      - VDDA CMOS
      - 00 VIN, 01 input tied to VSS, 10 input tied to VREF, 11 as 01
+   * - PD
+     - VDDL CMOS
+     - high: power-down (section 15), every analog current off, input tied
+       to VSS, FOUT low; a missing VDDL also powers down
    * - FOUT
      - VDDL CMOS
      - one pulse per packet, high for T_os (240 to 400 ns)

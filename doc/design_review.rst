@@ -177,6 +177,28 @@ the fix and the row or run that covers it. Rows are those of
      - None in the circuit. The datasheet asks for a buffered VREF source
        below 250 ohm, the same in calibration and use (doc/notes/90).
      - ``make vref-source`` (bench/vref_source.sp at typ)
+   * - R22
+     - serious
+     - VDDL collapses while the macro converts. A cross-coupled PD shifter
+       keeps its last state, because nothing pulls either node down, so the
+       macro keeps drawing about 177 uA instead of powering down. An NMOS
+       sized at VDDA 3.0 V is also short at 3.6 V, where the HV PMOS gives
+       39% more current.
+     - vfc_lsup is single-ended and ratioed. A weak long HV PMOS pulls PDH
+       up (power-down), and an HV NMOS driven by NOT PD from a thin-oxide
+       inverter on VDDL overrides it, sized at VDDA 3.6 V against VDDL
+       1.08 V with ss devices at -40 C.
+     - standby bench with VDDL collapsed while converting, at every corner
+   * - R23
+     - serious
+     - The counter stays powered in power-down. Its 184 cells leak 34 nA at
+       typ but 1.77 uA at ff, 85 C and 1.32 V, so a 1 uA row on IDDA plus
+       IDDL fails at fast_hot. The one-shot's divider also keeps drawing
+       2.5 uA from VREF.
+     - The standby row holds IDDA plus the macro's own IDDL, and the
+       counter's leakage has its own row. The divider is opened at its foot
+       in power-down, and VREF's current has a row.
+     - standby bench at every corner
 
 Runs
 ====

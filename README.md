@@ -52,8 +52,22 @@ also drawn (datasheet, section 13).
 | vfc_oneshot | rppd and cap_cmim timer against 0.6 and 0.35 of VREF, hold-off, PH1/PH2/PH3 drivers with gaps timed from the bias |
 | vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF |
 | vfc_ls | HV inverter on VDDL followed by a thin-oxide inverter |
+| vfc_lsup | power-down shifter from VDDL up to VDDA, ratioed, asserting power-down when VDDL is missing |
 | vfc | the leaves, Rin, Cint and wire loads |
 | vfc_counter | rtl/vfc_counter.sv, the test counter on sg13g2_stdcell |
+
+The macro has the pins in the next table.
+
+| Pin | Level | Function |
+|---|---|---|
+| VDDA | 3.0 to 3.6 V | analog supply |
+| VSS | 0 V | ground and substrate |
+| VDDL | 1.08 to 1.32 V | output stage and power-down input supply |
+| VIN | 0 to 1.0 V | input, 400 kohm to VG; up to 1.2 V keeps FOUT running |
+| VREF | 1.000 V | packet reference and comparator threshold |
+| TSEL[1:0] | VDDA CMOS | 00 VIN, 01 input tied to VSS, 10 input tied to VREF, 11 as 01 |
+| PD | VDDL CMOS | high: power-down, every analog current off, input tied to VSS, FOUT low; a missing VDDL also powers down |
+| FOUT | VDDL CMOS | one pulse per packet, high for T_os |
 
 ## 2. Results
 
