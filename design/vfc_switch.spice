@@ -55,7 +55,7 @@ XNIP1 NI1 TSEL0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 XNIP2 SELIN TSEL1 NI1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
 XNIN1 SELIN TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XNIN2 SELIN TSEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XSIP SELINB SELIN VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XSIP SELINB SELIN NWI NWI sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the VIN gate's well
 XSIN SELINB SELIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
 * reference selected: TSEL = 10
@@ -63,18 +63,28 @@ XNRP1 NR1 TSEL0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 XNRP2 SELREF T1B NR1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
 XNRN1 SELREF TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XNRN2 SELREF T1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XSRP SELREFB SELREF VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XSRP SELREFB SELREF NWR NWR sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the reference tie's well
 XSRN SELREFB SELREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
 * ground selected: TSEL = 01 or 11
 XSGP SELGND T0B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
 XSGN SELGND T0B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
+* ---- switched wells --------------------------------------------------------
+* The PMOS of the VIN gate and of the reference tie sit in wells held at the
+* higher of their pin and VDDA, and their gate drivers run from the same well.
+* With VDDA off, a pin at 1 V then neither forward-biases the well junction
+* nor finds an open channel.
+XWIA NWI VIN  VDDA NWI sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well to VDDA, carries only well and gate charge
+XWIP NWI VDDA VIN  NWI sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well to VIN while VDDA is off
+XWRA NWR VREF VDDA NWR sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well to VDDA, carries only well and gate charge
+XWRP NWR VDDA VREF NWR sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ well to VREF while VDDA is off
+
 * ---- input mux -------------------------------------------------------------
 XTIN X SELIN VIN VSS sg13_hv_nmos w=44u l=0.45u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ VIN gate: Ron change over 0 to 1.0 V is 31 ohm at ss, 3.0 V, 85 C (20u gave 67)
-XTIP X SELINB VIN VDDA sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ flattens Ron toward 1.2 V
+XTIP X SELINB VIN NWI sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ flattens Ron toward 1.2 V
 XTRN X SELREF VREF VSS sg13_hv_nmos w=44u l=0.45u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u $ reference tie, same as the VIN gate
-XTRP X SELREFB VREF VDDA sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ reference tie, same as the VIN gate
+XTRP X SELREFB VREF NWR sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ reference tie, same as the VIN gate
 XTGN X SELGND VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground tie, only sinks VIN/Rin-size currents
 
 * ---- wire loads ------------------------------------------------------------
