@@ -29,11 +29,17 @@ XSE CT SEN SK VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * inverter edge does not couple into S4's gate and through it into Cref. The
 * falling ramp is a constant current, which keeps VG quiet as S4 opens.
 XD1P  P2B  PH2  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XD1N  P2B  PH2  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XD1Q  P2B  PDB  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XD1N  P2B  PH2  D1M  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked, same pull-down as before
+XD1M  D1M  PDB  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked, same pull-down as before
 XD2PS S4U  P2B  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only
 XD2PR S4G  VSS  S4U  VDDA sg13_hv_pmos w=0.5u l=3u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slope resistor, about 15 ns into S4's gate
 XD2NC S4G  NSD  S4D  VSS  sg13_hv_nmos w=4u   l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA: S4 is off within the PH3 lag at slow_cold
 XD2NS S4D  P2B  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch only
+
+* Power-down can arrive mid-packet, when the current-source fall above has
+* no bias, so S4's gate is also pulled down directly.
+XD2NP S4G  PDH  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch only, S4G falls in about 1 ns
 
 * The sink starts only once S4 is fully on, so Cref's bottom plate is never
 * pulled below VSS, and its enable ramps so that VG sees no current step.
@@ -50,25 +56,31 @@ XI0N T0B TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.6
 XI1P T1B TSEL1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
 XI1N T1B TSEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* input selected: TSEL = 00
-XNIP1 NI1 TSEL0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
-XNIP2 SELIN TSEL1 NI1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
-XNIN1 SELIN TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNIN2 SELIN TSEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XSIP SELINB SELIN NWI NWI sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the VIN gate's well
-XSIN SELINB SELIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* input selected: TSEL = 00 and PDH low
+XNIP1 NI1    TSEL0 VDDA VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNIP2 NI2    TSEL1 NI1  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNIP3 SELIN  PDH   NI2  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNIN1 SELIN  TSEL0 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNIN2 SELIN  TSEL1 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNIN3 SELIN  PDH   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XSIP  SELINB SELIN NWI  NWI  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the VIN gate's well
+XSIN  SELINB SELIN VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* reference selected: TSEL = 10
-XNRP1 NR1 TSEL0 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
-XNRP2 SELREF T1B NR1 VDDA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NOR2 series pull-up
-XNRN1 SELREF TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNRN2 SELREF T1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XSRP SELREFB SELREF NWR NWR sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the reference tie's well
-XSRN SELREFB SELREF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* reference selected: TSEL = 10 and PDH low
+XNRP1 NR1     TSEL0  VDDA VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNRP2 NR2     T1B    NR1  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNRP3 SELREF  PDH    NR2  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
+XNRN1 SELREF  TSEL0  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNRN2 SELREF  T1B    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNRN3 SELREF  PDH    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XSRP  SELREFB SELREF NWR  NWR  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the reference tie's well
+XSRN  SELREFB SELREF VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* ground selected: TSEL = 01 or 11
-XSGP SELGND T0B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XSGN SELGND T0B VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* ground selected: TSEL = 01 or 11, or PDH high
+XSGP  SELGND T0B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XSGQ  SELGND PDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XSGN  SELGND T0B SGM  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked
+XSGM  SGM    PDB VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked
 
 * ---- switched wells --------------------------------------------------------
 * The PMOS of the VIN gate and of the reference tie sit in wells held at the
