@@ -48,7 +48,7 @@ CWVI vint 0 20f
 .option method=gear reltol=1e-4
 
 .control
-save v(vin) v(vdda) v(xsw.nwi) i(vins)
+save v(vin) v(vdda) v(xsw.nwi) i(vins) i(vrefs)
 
 * ---- VIN first, then VDDA --------------------------------------------------
 tran 10n 40u
@@ -86,6 +86,8 @@ dc vins 0 3.6 0.01
 let iin = abs(i(vins))
 meas dc i_ref max iin from=0 to=1.005
 meas dc i_ref_wide max iin from=0 to=3.6
+let iref = abs(i(vrefs))
+meas dc iref_off find iref at=1.0
 dc vins 0 -1.0 -0.01
 let iin = abs(i(vins))
 meas dc vin_low_ref when iin=10u cross=1
@@ -104,15 +106,41 @@ dc vins 0 -1.0 -0.01
 let iin = abs(i(vins))
 meas dc vin_low_on when iin=10u cross=1
 
+* ---- VREF swept with VIN at 0 V, VDDA on and then off ----------------------
+* Only the switches hang on VREF here, so these are their share of its current.
+alter vins dc=0
+dc vrefs 0 4.2 0.01
+let iref = abs(i(vrefs))
+meas dc vref_high_on when iref=10u cross=1
+dc vrefs 0 -1.0 -0.01
+let iref = abs(i(vrefs))
+meas dc vref_low_on when iref=10u cross=1
+alter vdda dc=0
+alter vp1 dc=0
+alter vpdb dc=0
+alter vts0 dc=0
+dc vrefs 0 3.6 0.01
+let iref = abs(i(vrefs))
+meas dc iref_off_wide max iref from=0 to=3.6
+dc vrefs 0 -1.0 -0.01
+let iref = abs(i(vrefs))
+meas dc vref_low_off when iref=10u cross=1
+
 * ---- figures ---------------------------------------------------------------
 let iin_off_ua = max(dc1.i_off, dc3.i_ref)*1e6
 let iin_off_wide_ua = max(dc1.i_off_wide, dc3.i_ref_wide)*1e6
 let vin_low_off_v = max(dc2.vin_low_off, dc4.vin_low_ref)
 let nwi_off_mv = (1.0 - dc1.nwi_off)*1000
 let nwi_on_mv = (tran1.vdd_on - dc5.nwi_on)*1000
-let vin_low_on_v = vin_low_on
+let vin_low_on_v = dc6.vin_low_on
 let vin_high_on_v = dc5.vin_high_on
 print tran1.iin_first_na tran1.iin_last_na tran1.nwi_first_mv tran1.nwi_over_mv tran1.nwi_sag_mv
+let iref_off_ua = dc3.iref_off*1e6
+let iref_off_wide_ua = dc9.iref_off_wide*1e6
+let vref_high_on_v = dc7.vref_high_on
+let vref_low_on_v = dc8.vref_low_on
+let vref_low_off_v = vref_low_off
 print iin_off_ua iin_off_wide_ua vin_low_off_v nwi_off_mv nwi_on_mv vin_low_on_v vin_high_on_v
+print iref_off_ua iref_off_wide_ua vref_low_off_v vref_low_on_v vref_high_on_v
 .endc
 .end
