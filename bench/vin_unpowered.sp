@@ -15,7 +15,7 @@ RREF  vref_src vref 50
 VINS vin_src 0 dc 0 pwl(0 0 0.5u 0 1.5u 1.0 18u 1.0 19u 1.2)
 RVIN vin_src vin 50
 
-* ---- controls, idle and input selected -------------------------------------
+* ---- controls --------------------------------------------------------------
 VTS0 tsel0_src 0 dc 0
 RTS0 tsel0_src tsel0 50
 VTS1 tsel1_src 0 dc 0
@@ -26,9 +26,11 @@ VP2  ph2_src 0 dc 0
 RP2  ph2_src ph2 50
 VP3  ph3_src 0 dc 0
 RP3  ph3_src ph3 50
-VPDH pdh_src 0 dc 0
+* The transient holds power-down, as the shifter does while VDDL is absent,
+* so the ground tie is selected and VIN carries no signal current.
+VPDH pdh_src 0 dc 0 pwl(0 0 5u 0 15u {vdd} 25u {vdd} 35u 0)
 RPDH pdh_src pdh 50
-VPDB pdb_src 0 dc 0 pwl(0 0 5u 0 15u {vdd} 25u {vdd} 35u 0)
+VPDB pdb_src 0 dc 0
 RPDB pdb_src pdb 50
 
 * ---- switches and what X reaches -------------------------------------------
@@ -55,6 +57,7 @@ tran 10n 40u
 let iin = abs(i(vins))
 meas tran iin_first avg iin from=3u to=5u
 meas tran iin_last avg iin from=37u to=40u
+meas tran iin_ramp max iin from=2u to=40u
 meas tran nwi_first find v(xsw.nwi) at=4u
 meas tran vdd_on find v(vdda) at=22u
 meas tran nwi_over find v(xsw.nwi) at=23u
@@ -62,6 +65,7 @@ let sag = max(v(vin), v(vdda)) - v(xsw.nwi)
 meas tran nwi_sag max sag from=1.5u to=40u
 let iin_first_na = iin_first*1e9
 let iin_last_na = iin_last*1e9
+let iin_ramp_na = iin_ramp*1e9
 let nwi_first_mv = (1.0 - nwi_first)*1000
 let nwi_over_mv = (vdd_on - nwi_over)*1000
 let nwi_sag_mv = nwi_sag*1000
@@ -134,7 +138,7 @@ let nwi_off_mv = (1.0 - dc1.nwi_off)*1000
 let nwi_on_mv = (tran1.vdd_on - dc5.nwi_on)*1000
 let vin_low_on_v = dc6.vin_low_on
 let vin_high_on_v = dc5.vin_high_on
-print tran1.iin_first_na tran1.iin_last_na tran1.nwi_first_mv tran1.nwi_over_mv tran1.nwi_sag_mv
+print tran1.iin_first_na tran1.iin_last_na tran1.iin_ramp_na tran1.nwi_first_mv tran1.nwi_over_mv tran1.nwi_sag_mv
 let iref_off_ua = dc3.iref_off*1e6
 let iref_off_wide_ua = dc9.iref_off_wide*1e6
 let vref_high_on_v = dc7.vref_high_on
