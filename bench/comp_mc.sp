@@ -2,13 +2,20 @@
 * ============================================================================
 * comp_mc.sp  comparator trip points under mismatch, short form
 * ============================================================================
+.include ../design/vfc_bias.spice
 .include ../design/vfc_comp.spice
 .param vdd=3.3
 
 * ---- supply and bias -------------------------------------------------------
 VDDA vdda 0 {vdd}
 VHALF half 0 {vdd/2}
-IIB  ib 0 5u
+* The bias block has a supply of its own, so that VDDA carries the comparator
+* and its input diode alone.
+VDDB vddb 0 {vdd}
+XB vddb 0 ib_amp ib ib_os ib_sw 0 vddb vfc_bias
+XDA ib_amp ib_amp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDO ib_os ib_os vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDS ib_sw ib_sw vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- inputs ----------------------------------------------------------------
 * One falling and one rising pass at 40 mV/us through both trip points, as in

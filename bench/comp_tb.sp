@@ -1,4 +1,5 @@
 * comp_tb  comparator hysteresis, delay and supply current
+.include ../design/vfc_bias.spice
 .include ../design/vfc_comp.spice
 .include ../design/vfc_oneshot.spice
 .param vdd=3.3
@@ -9,13 +10,21 @@
 * ============================================================================
 VDDA vdda 0 {vdd}
 * The one-shots that load the comparators power up over the first 1 us with
-* their bias currents, as they do from the bias block, so that the operating
-* point at time zero has them off: with VDDO and 5 uA already there the
-* operating point does not converge at slow_cold, and with VDDO ramped but the
-* currents fixed it forces the one-shot's bias node to -1 V.
+* their own bias block, so that the operating point at time zero has them off:
+* with VDDO and the bias already there the operating point does not converge
+* at slow_cold.
 VDDO vddo 0 pwl(0 0 1u {vdd})
 VHALF half 0 {vdd/2}
-IIB  ib   0 5u
+
+* The comparators' bias block has a supply of its own, so that VDDA carries
+* the comparator under test and its input diode alone.
+VDDB vddb 0 {vdd}
+XBC vddb 0 ibs ib ibc_os ibc_sw 0 vddb vfc_bias
+XDCO ibc_os ibc_os vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDCS ibc_sw ibc_sw vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBO vddo 0 ibor ibos ibo_os ibo_sw 0 vddo vfc_bias
+XDOO ibo_os ibo_os vddo vddo sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDOS ibo_sw ibo_sw vddo vddo sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ============================================================================
 * inputs
@@ -39,14 +48,11 @@ RSTEP step inm_s 50
 XCR vdda 0 inp inm_r ib  out_r 0 vdda vfc_comp
 XCS vdds 0 inp inm_s ibs out_s 0 vdds vfc_comp
 VDDS vdds 0 {vdd}
-IIBS ibs 0 5u
 
 XOR vddo 0 out_r refo ibor ph1r ph2r ph3r foutr 0 vddo vfc_oneshot
 XOS vddo 0 out_s refo ibos ph1s ph2s ph3s fouts 0 vddo vfc_oneshot
 VREFO refo_s 0 1.0
 RREFO refo_s refo 50
-IIBOR ibor 0 pwl(0 0 1u 5u)
-IIBOS ibos 0 pwl(0 0 1u 5u)
 CP1R ph1r  0 60f
 CP2R ph2r  0 60f
 CP3R ph3r  0 40f
@@ -59,6 +65,7 @@ CFOS fouts 0 10f
 .option method=gear reltol=1e-4 trtol=1
 
 .control
+set num_threads=1
 save v(inm_r) v(out_r) v(inm_s) v(out_s) v(half) i(VDDA)
 tran 1n 9.6u 0 5n
 let vh = v(half)[0]

@@ -1,4 +1,5 @@
 * oneshot_tb  one-shot phases, repetition rate and supply current
+.include ../design/vfc_bias.spice
 .include ../design/vfc_oneshot.spice
 .include ../design/vfc_ls.spice
 .param vdd=3.3
@@ -12,7 +13,13 @@
 VDDA vdda 0 pwl(0 0 1u {vdd})
 VDDL vddl 0 {vddl}
 VHALF half 0 {vdd/2}
-IIB  ib 0 5u
+* The bias block ramps with VDDA on a supply of its own, so that VDDA carries
+* the one-shot alone.
+VDDB vddb 0 pwl(0 0 1u {vdd})
+XB vddb 0 ib_amp ib_comp ib ib_sw 0 vddb vfc_bias
+XDA ib_amp ib_amp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDC ib_comp ib_comp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDS ib_sw ib_sw vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 CIB  ib 0 50f
 VREF ref_s 0 1.0
 RREF ref_s ref 50
@@ -36,6 +43,7 @@ XFF q qn fout_l qn vddl vddl 0 sg13g2_dfrbp_1
 .option method=gear reltol=1e-4 trtol=1
 
 .control
+set num_threads=1
 save v(ph1) v(ph2) v(ph3) v(half) i(VDDA)
 
 * ---- short triggers every 1 us
