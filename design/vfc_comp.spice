@@ -18,8 +18,8 @@ XMN5   NA   NB   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p 
 XMN6   NB   NA   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u         $ 1.14x the diode: 20 mV of hysteresis, 2 mV sigma
 
 * second stage
-XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side A current, keeps the budget
-XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side B current, keeps the budget
+XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the XMN3 diode current, keeps the budget
+XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the XMN4 diode current, keeps the budget
 XMP9   NC   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror diode
 XMP10  NO   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror output, NO falls when INP > INM
 
