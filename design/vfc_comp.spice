@@ -5,7 +5,7 @@
 
 * bias
 XMPB   IB   IB   VDDA VDDA sg13_hv_pmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ diode for the 5 uA sink, node near 2.3 V
-XMPT   TAIL IB   VDDA VDDA sg13_hv_pmos w=16u   l=2u    ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ 4x mirror, 20 uA tail for speed
+XMPT   TAIL IB   VDDA VDDA sg13_hv_pmos w=12u   l=2u    ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u         $ 3x mirror, 15 uA tail, within 40 uA on the 7 uA of fast_hot
 
 * input pair
 XMP1   NA   INP  TAIL VDDA sg13_hv_pmos w=20u   l=0.5u  ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u           $ wide and short, low drain swing and fast
