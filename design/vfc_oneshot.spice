@@ -8,9 +8,14 @@ XMPB    IB    IB    VDDA  VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=
 
 * timing network
 XMNSC   VREF  PH2   RT    VSS  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charge switch, Ron well below RT
-XRT1    RT    RM    VSS  rppd w=0.5u l=100u b=0 $ upper part of the timing resistor
-XRT2    RM    CT    VSS  rppd w=0.5u l=158u b=0 $ lower part, also the hold-off discharge path, sized for 100 ns
-XCT     CT    VSS   cap_cmim w=36u l=36u $ timing capacitor, about 2 pF
+XRT1    RT    RM    VSS  rppd w=0.5u l=108u b=0 $ upper part of the timing resistor
+XRT2    RM    CT    VSS  rppd w=0.5u l=145u b=0 $ lower part, also the hold-off discharge path, hold-off above 110 ns at fast_hot
+* CT is 60% PMOS gate oxide held in strong inversion against VDDA. A MIM-only
+* CT moves by 10% with the cap corner, on top of the rppd corner, which spread
+* T_os and f_max past their limits at the crossings. The oxide moves by 4%.
+XCT     CT    VSS   cap_cmim w=23u l=23u $ MIM part of CT, 0.8 pF
+XCTP1   VDDA  CT    VDDA  VDDA sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ oxide part of CT, 0.6 pF
+XCTP2   VDDA  CT    VDDA  VDDA sg13_hv_pmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ oxide part of CT, 0.6 pF
 XMNSD   RM    H     VSS   VSS  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ hold-off discharge through RT2
 XMNRS   CT    RSTG  VSS   VSS  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reset within the 10 ns non-overlap gap
 
@@ -23,24 +28,24 @@ XCT3R   T3R   VSS   cap_cmim w=10u l=10u $ holds the tap against kickback
 
 * comparator against T3R
 XMPE3   E3    ENB   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ supply switch, off while idle
-XMPT3   T3    IB    E3    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 2.5 uA
+XMPT3   T3    IB    E3    VDDA sg13_hv_pmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ tail 1.75 uA, one-shot current within budget at fast_hot
 XMPA3   Y3    T3R   T3    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
 XMPB3   X3    CT    T3    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
 XMNC3   Y3    Y3    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMND3   X3    Y3    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMNE3   Z3    X3    VSS   VSS  sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the diode for zero systematic offset
-XMPF3   Z3    IB    E3    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second stage load 2.5 uA
+XMPF3   Z3    IB    E3    VDDA sg13_hv_pmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ second stage load 1.75 uA, equal to the tail
 XMNZ3   Z3    RSTG  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds Z low while CT is reset, masks the wake-up
 
 * comparator against TOS
 XMPEO   EO    ENO   VDDA  VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ supply switch, on only from 0.35 of VREF to the end of the dump
-XMPTO   TO    IB    EO    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail 2.5 uA
+XMPTO   TO    IB    EO    VDDA sg13_hv_pmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ tail 1.75 uA, one-shot current within budget at fast_hot
 XMPAO   YO    TOS   TO    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
 XMPBO   XO    CT    TO    VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ input pair
 XMNCO   YO    YO    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMNDO   XO    YO    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 XMNEO   ZO    XO    VSS   VSS  sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the diode for zero systematic offset
-XMPFO   ZO    IB    EO    VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second stage load 2.5 uA
+XMPFO   ZO    IB    EO    VDDA sg13_hv_pmos w=1.4u l=2u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ second stage load 1.75 uA, equal to the tail
 XMNZO   ZO    ENO   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds Z low while the comparator is off
 
 * enable of the comparator against TOS
