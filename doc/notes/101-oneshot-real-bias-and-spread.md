@@ -33,6 +33,5 @@ of 10.39, 8.11 and 13.28 uA at typ, slow_cold and fast_hot (schematic). At the
 crossings it gave T_os of 264.62 ns (fast_cold, 3.0 V) and 355.06 ns (ff_wcs),
 and f_max of 1.905 MHz (ff_wcs) and 1.986 MHz (slow_hot).
 
-A supply step now couples into CT through the oxide part, about half of it at
-the end of the dump. T_os only sets how long the packet has to settle, not its
-charge, so such a step moves the packet's timing and not the output frequency.
+A step on VDDA now couples into CT through the oxide part, about 60% of it,
+and moves the end of the dump. No bench covers a supply step during a packet.
