@@ -38,7 +38,10 @@ meas tran vgop find v(xdut.vg) when v(xdut.xsw.s4g)=$&s4off fall=2 td=4u
 meas tran vgmax max v(xdut.vg) from=$&ta to=$&tb
 meas tran vgmin min v(xdut.vg) from=$&ta to=$&tb
 meas tran cbmin min v(xdut.cb) from=$&ta to=$&tb
-meas tran tos trig v(xdut.ph2) val=$&half rise=2 td=4u targ v(xdut.ph2) val=$&half fall=2 td=4u
+* T_os: the fall is counted from its own rise, so PH2 high at 4 us can't pair
+* the fall of one packet with the rise of the next
+meas tran t2on when v(xdut.ph2)=$&half rise=2 td=4u
+meas tran t2off when v(xdut.ph2)=$&half fall=1 td=$&t2on
 
 * non-overlap around the second packet, with the one-shot on the macro's bias
 meas tran t1f when v(xdut.ph1)=$&half fall=2 td=4u
@@ -49,7 +52,7 @@ let vg_open_mv = vgop*1000
 let vg_max_mv = vgmax*1000
 let vg_min_mv = vgmin*1000
 let cb_min_mv = cbmin*1000
-let tos_ns = tos*1e9
+let tos_ns = (t2off - t2on)*1e9
 let gap12_ns = (t2r - t1f)*1e9
 let gap31_ns = (t1r - t3f)*1e9
 
@@ -57,8 +60,9 @@ let gap31_ns = (t1r - t3f)*1e9
 meas tran tc when v(fout)=0.5 rise=1 td=15u
 meas tran td when v(fout)=0.5 rise=4 td=15u
 let f_1v2_mhz = 3/(td - tc)/1e6
+let f_ratio_1v2 = f_1v2_mhz/f_fs_mhz
 
-print f_fs_mhz vg_open_mv vg_max_mv vg_min_mv cb_min_mv tos_ns f_1v2_mhz gap12_ns gap31_ns
+print f_fs_mhz vg_open_mv vg_max_mv vg_min_mv cb_min_mv tos_ns f_1v2_mhz f_ratio_1v2 gap12_ns gap31_ns
 
 * the packet waveforms, for doc/plots/plot_packet.py
 set wr_singlescale
