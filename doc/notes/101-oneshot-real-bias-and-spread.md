@@ -29,9 +29,11 @@ two timing comparators went from 2.5 to 1.75 uA (w from 2 to 1.4 um).
 
 `signoff sim signoff/vfc.toml oneshot_tb` on the real bias then gave T_os of
 302.66, 334.18 and 271.53 ns, f_max of 2.225, 1.999 and 2.499 MHz and a current
-of 10.39, 8.11 and 13.28 uA at typ, slow_cold and fast_hot (schematic). At the
-crossings it gave T_os of 264.62 ns (fast_cold, 3.0 V) and 355.06 ns (ff_wcs),
-and f_max of 1.905 MHz (ff_wcs) and 1.986 MHz (slow_hot).
+of 10.39, 8.11 and 13.28 uA at typ, slow_cold and fast_hot (schematic).
+`make crossings` gave T_os from 259.4 ns (ss with bcs passives) to 355.1 ns (ff
+with wcs passives) and f_max of 1.905 MHz or more (ff with wcs passives). Under
+mismatch, with the bias block's own mismatch now in the bench, T_os spans 277.4
+to 325.1 ns as mean and 3 sigma of 20 samples at typ, and the gaps keep 14.9 ns.
 
 A step on VDDA now couples into CT through the oxide part, about 60% of it,
 and moves the end of the dump. No bench covers a supply step during a packet.
