@@ -13,8 +13,8 @@
 VDDA vdda 0 pwl(0 0 1u {vdd})
 VDDL vddl 0 {vddl}
 VHALF half 0 {vdd/2}
-* The bias block ramps with VDDA on a supply of its own, so that VDDA carries
-* the one-shot alone.
+* The bias block ramps with VDDA on a supply of its own, so that its core is
+* left out of the one-shot's current.
 VDDB vddb 0 pwl(0 0 1u {vdd})
 XB vddb 0 ib_amp ib_comp ib ib_sw 0 vddb vfc_bias
 XDA ib_amp ib_amp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
