@@ -5,7 +5,7 @@
 
 * bias
 XMPB   IB   IB   VDDA VDDA sg13_hv_pmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ diode for the 5 uA sink, node near 2.3 V
-XMPT   TAIL IB   VDDA VDDA sg13_hv_pmos w=16u   l=2u    ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u         $ 4x mirror, 20 uA tail for speed
+XMPT   TAIL IB   VDDA VDDA sg13_hv_pmos w=12u   l=2u    ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u         $ 3x mirror, 15 uA tail, within 40 uA on the 7 uA of fast_hot
 
 * input pair
 XMP1   NA   INP  TAIL VDDA sg13_hv_pmos w=20u   l=0.5u  ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u           $ wide and short, low drain swing and fast
@@ -18,8 +18,8 @@ XMN5   NA   NB   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p 
 XMN6   NB   NA   VSS  VSS  sg13_hv_nmos w=2.85u l=2.5u ng=1 as=0.969p ad=0.969p ps=6.38u pd=6.38u         $ 1.14x the diode: 20 mV of hysteresis, 2 mV sigma
 
 * second stage
-XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side A current, keeps the budget
-XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the side B current, keeps the budget
+XMN7   NC   NA   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the XMN3 diode current, keeps the budget
+XMN8   NO   NB   VSS  VSS  sg13_hv_nmos w=1.25u l=2.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u           $ half the XMN4 diode current, keeps the budget
 XMP9   NC   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror diode
 XMP10  NO   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ mirror output, NO falls when INP > INM
 
