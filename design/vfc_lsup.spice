@@ -7,16 +7,23 @@
 XMPI PDN  PD   VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XMNI PDN  PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* ratioed up-shift
-* A missing VDDL leaves PDN low, and the weak pull-up then asserts power-down.
-XMPW PDH  VSS  VDDA VDDA sg13_hv_pmos w=0.5u l=40u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, first cut
-XMNO PDH  PDN  VSS  VSS  sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overrides the pull-up from a 1.08 V gate
+* ---- ratioed up-shift ------------------------------------------------------
+* PDX is pulled up unless NOT PD holds XMNO on, so a missing or collapsed VDDL
+* asserts power-down. The pull-up's gate is PDN, not VSS. While XMNO overrides
+* it, it has only VDDA less VDDL of drive, and it gets its full drive as soon
+* as PDN falls. A channel long enough to draw as little at full drive takes
+* microseconds to charge (doc/notes/120).
+XMPW PDX  PDN  VDDA VDDA sg13_hv_pmos w=0.5u l=200u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, 39 to 162 nA against XMNO
+XMNO PDX  PDN  VSS  VSS  sg13_hv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 33 times the pull-up at 3.6 V, 1.08 V, ss, -40 C; long for little leak from a sagging PDN
 
-* complement on VDDA
-XMPB PDB  PDH  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XMNB PDB  PDH  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* ---- outputs on VDDA -------------------------------------------------------
+XMPB PDB  PDX  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, light load on PDX
+XMNB PDB  PDX  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic, light load on PDX
+XMPH PDH  PDB  VDDA VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the clamps' gates
+XMNH PDH  PDB  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the clamps' gates
 
 * wiring
-CWH PDH VSS 10f
+CWX PDX VSS 2f
+CWH PDH VSS 20f
 CWB PDB VSS 20f
 .ends vfc_lsup
