@@ -27,6 +27,14 @@ XMP10  NO   NC   VDDA VDDA sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p p
 XMN11  OUT  NO   VSS  VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ small, drives the one-shot input only
 XMP12  OUT  NO   VDDA VDDA sg13_hv_pmos w=2u    l=0.4u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ 2x for the hole mobility
 
+* ---- power-down ------------------------------------------------------------
+* The tail is off once vfc_bias clamps IB. Every gate line of the two stages
+* is then tied to its off rail, and NO high forces OUT low, as when idle.
+XMQA   NA   PDH  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ minimum, equal on both sides
+XMQB   NB   PDH  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ minimum, equal on both sides
+XMQC   NC   PDB  VDDA VDDA sg13_hv_pmos w=1u    l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ minimum logic
+XMQO   NO   PDB  VDDA VDDA sg13_hv_pmos w=1u    l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ minimum logic
+
 * wiring
 CWA NA  VSS 5f
 CWB NB  VSS 5f
