@@ -17,7 +17,7 @@ XMNRS   CT    RSTG  VSS   VSS  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p p
 * thresholds
 XRDA    VREF  TOS   VSS  rppd w=0.5u l=308u b=0 $ 0.6 of VREF ends the dump phase
 XRDB    TOS   T3R   VSS  rppd w=0.5u l=192u b=0 $ 0.35 of VREF starts PH3 after the sink at slow_cold, and ends the hold-off
-XRDC    T3R   VSS   VSS  rppd w=0.5u l=270u b=0 $ divider about 400 kohm, 2.5 uA from VREF
+XRDC    T3R   DF    VSS  rppd w=0.5u l=270u b=0 $ divider about 400 kohm, 2.5 uA from VREF
 XCTOS   TOS   VSS   cap_cmim w=10u l=10u $ holds the tap against kickback
 XCT3R   T3R   VSS   cap_cmim w=10u l=10u $ holds the tap against kickback
 
@@ -161,6 +161,16 @@ XMPL3   L3    PH3   SL3   VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p p
 XCL3    L3    VSS   cap_cmim w=5.5u l=5.5u $ delay capacitor, gap above 11 ns in the whole circuit with ss and bcs
 XMNIL3  D3    L3    VSS   VSS  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel: little crowbar current on the slow ramp
 XMPIL3  D3    L3    VDDA  VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel: little crowbar current on the slow ramp
+
+* ---- power-down ------------------------------------------------------------
+* IB is clamped off by vfc_bias, so the delays and the timer comparators stop
+* wherever they were. A is pulled low against its series pull-up, which lets
+* go as soon as AB rises, and L2 and L3 are held high. That leaves the idle
+* state (PH1 high, PH2, PH3 and FOUT_HV low) from any point of a packet.
+XMQDF   DF    PDB   VSS   VSS  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ divider foot, about 0.1% of the divider at slow_cold
+XMQA    A     PDH   VSS   VSS  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ several times the series pull-up of A
+XMQL2   L2    PDB   VDDA  VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XMQL3   L3    PDB   VDDA  VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
 
 * wiring
 CWIB      IB      VSS 20f
