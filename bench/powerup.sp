@@ -47,16 +47,20 @@ CWFOUT fout 0 20f
 .option method=gear reltol=1e-4 trtol=1
 
 .control
-* The settle measurement needs ten settled periods after the edge it reports,
-* so 20 us after the second ramp leaves about 8 us for settling at slow_cold.
-* A later settling fails the measurement, and the row with it.
-save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb)
-tran 0.5n 40u 0 2n
+* The macro stays in power-down until VDDL is up, so VINT starts the loop
+* from near 0 V. The settle measurement needs ten settled periods after the
+* edge it reports, so 28 us after the second ramp leaves about 16 us for
+* settling at slow_cold. A later settling fails the measurement, and the row
+* with it.
+save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb) v(xdut.pdh)
+tran 0.5n 48u 0 2n
 
 * start-up figures for the log
 meas tran vint_10us find v(xdut.vint) at=10u
 meas tran vint_20us find v(xdut.vint) at=20u
 meas tran bias_nb_20us find v(xdut.xbias.nb) at=20u
+meas tran pdh_10us find v(xdut.pdh) at=10u
+meas tran pdh_20us find v(xdut.pdh) at=20u
 
 * vfcmeasure.py settle reads the pulse train from the end of the second ramp
 set wr_singlescale
