@@ -20,7 +20,7 @@ CORNERS = ["typ", "slow_cold", "fast_hot"]
 
 GROUPS = [
     ("Conversion", ["full_scale", "nonlinearity", "nonlinearity_stretch", "transfer_mid",
-                    "ref_test", "overrange", "supply_current", "model_agreement",
+                    "ref_test", "overrange", "overrange_ratio", "supply_current", "model_agreement",
                     "noise_stretch"]),
     ("Start-up and recovery", ["ref_startup", "powerup_settle", "tsel_recovery"]),
     ("Integrator amplifier", ["amp_gain", "amp_phase_margin", "amp_offset"]),
@@ -35,6 +35,10 @@ GROUPS = [
     ("Switches, test ties and level shifter", ["vin_gate_ron", "vin_gate_ron_change",
                                                "vin_gate_ron_change_hot", "test_ground_x",
                                                "test_ground_vin_current", "ls_current"]),
+    ("Power-down and unpowered input", ["standby_current", "standby_vin_current",
+                                        "standby_vref_current", "counter_leakage",
+                                        "vddl_loss_current", "wakeup_settle", "pd_vin_current",
+                                        "pd_s4_open", "vin_current_unpowered"]),
     ("Test counter", ["counter_bench", "counter_reset", "counter_agreement",
                       "counter_setup_slack", "counter_hold_slack", "counter_routing"]),
 ]
