@@ -10,7 +10,7 @@ VINS vin_src 0 0
 RVIN vin_src vin 50
 VTS0 tsel0_src 0 0
 RTS0 tsel0_src tsel0 50
-VTS1 tsel1_src 0 pwl(0 0 50n {vdd})
+VTS1 tsel1_src 0 pwl(0 0 200n {vdd})
 RTS1 tsel1_src tsel1 50
 
 * ---- tester clock at 10 MHz and reset --------------------------------------

@@ -6,9 +6,9 @@
 .param vddl=1.2
 
 * ---- supplies and reference ------------------------------------------------
-VDDA vdda 0 pwl(0 0 50n {vdd})
-VDDL vddl 0 pwl(0 0 50n {vddl})
-VREFS vref_src 0 pwl(0 0 50n 1.0)
+VDDA vdda 0 pwl(0 0 200n {vdd})
+VDDL vddl 0 pwl(0 0 200n {vddl})
+VREFS vref_src 0 pwl(0 0 200n 1.0)
 RREF vref_src vref 50
 
 * ---- power-down held off ---------------------------------------------------
@@ -19,8 +19,10 @@ RPD  pd_src pd 50
 XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
 
 * The loop has no DC operating point while the one-shot retriggers, so the
-* transients start from .ic values with uic. The 50 ns supply ramp lets the
-* bias start without a step at time zero, which the solver cannot take at
-* tight tolerances. trtol=1 and a 2 ns maximum step keep the comparator flips
+* transients start from .ic values with uic. The supply ramp lets the bias
+* start without a step at time zero, which the solver cannot take at tight
+* tolerances. It takes 200 ns, because a 50 ns ramp coupled through the oxide
+* part of the one-shot's CT and stopped the nl run at slow_cold
+* (doc/notes/103). trtol=1 and a 2 ns maximum step keep the comparator flips
 * from stopping the run (doc/notes/30).
 .option method=gear reltol=1e-4 trtol=1

@@ -43,7 +43,7 @@ CWFOUT fout 0 20f
 .control
 save v(vdda) v(pd) v(fout) v(xdut.pdh) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 + v(xdut.vint) v(xdut.xbias.nb)
-tran 0.5n 30u 0 2n uic
+tran 0.5n 20u 0 2n uic
 
 * where in the packet power-down came, for the log
 meas tran vdda_run find v(vdda) at=1u

@@ -37,6 +37,7 @@ and the packet's length do not enter f.
                        +------------------------------ vfc_oneshot <----------------------+
     vfc_bias -> bias currents                               | FOUT_HV
                                                           vfc_ls --> FOUT --> vfc_counter --> SDO, SFRM
+     PD (VDDL) --[vfc_lsup]--> PDH, PDB --> vfc_bias, vfc_comp, vfc_oneshot, vfc_switch
 
 The next table lists the blocks. Each is a SPICE subcircuit in design/, and
 vfc_amp is also drawn (section 13).
@@ -48,18 +49,21 @@ vfc_amp is also drawn (section 13).
    * - Block
      - Contents
    * - vfc_bias
-     - beta multiplier with an rppd resistor, start-up branch, four 5 uA outputs
+     - beta multiplier with an rppd resistor, start-up branch, four 5 uA
+       outputs, power-down clamps on every gate line
    * - vfc_amp
      - PMOS pair, NMOS mirror, common-source second stage, Cc 1 pF with a
        nulling resistor Rz, and Cref as four 0.625 pF units
    * - vfc_comp
      - two-stage continuous-time comparator with about 20 mV of hysteresis
    * - vfc_oneshot
-     - rppd and cap_cmim timer against 0.6 and 0.35 of VREF, hold-off, and the
-       non-overlapping PH1, PH2 and PH3 drivers
+     - rppd timer with a capacitor of cap_cmim and PMOS gate oxide, against
+       0.6 and 0.35 of VREF, hold-off, and the non-overlapping PH1, PH2 and
+       PH3 drivers
    * - vfc_switch
      - S1 to S4, a ramped top-plate sink, the S4 gate driver, the 44 um VIN
-       gate, and the test ties to VSS and VREF
+       gate, and the test ties to VSS and VREF, the PMOS of the VIN gate and
+       the reference tie in wells switched to the higher of their pin and VDDA
    * - vfc_ls
      - HV inverter on VDDL followed by a thin-oxide inverter
    * - vfc_lsup

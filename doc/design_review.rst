@@ -9,7 +9,12 @@ the plan and the specification, with nothing simulated; both held, and each
 now has its own bench run. R12 to R16 come from a review of the first circuit,
 its netlists, benches, packet waveforms and residual plot. R17 and R18 were
 found by the mismatch runs and by a planted fault that followed that review,
-and R19 by the reference-source run made for the datasheet. The table gives each failing case, its severity,
+and R19 by the reference-source run made for the datasheet. R20 to R24 come
+from the review of the plan for the power-down input, the gain trim and the
+drawn macro. R22 and R23 concern power-down and are built. R20, R21 and R24
+concern the gain trim, which is not built yet, and are not in the table.
+R25 to R30 come from a review of the signed-off macro's netlists, benches and
+sign-off, with a few short decks run beside them. The table gives each failing case, its severity,
 the fix and the row or run that covers it. Rows are those of
 ``signoff/vfc.toml`` and its included limits.
 
@@ -199,6 +204,71 @@ the fix and the row or run that covers it. Rows are those of
        counter's leakage has its own row. The divider is opened at its foot
        in power-down, and VREF's current has a row.
      - standby bench at every corner
+   * - R25
+     - serious
+     - comp_tb, comp_mc, oneshot_tb and oneshot_mc fed IB from an ideal
+       5 uA, but vfc_bias gives 3.74 uA at slow_cold and 7.07 uA at
+       fast_hot. On the real bias the comparator drew 43.31 uA at fast_hot
+       against 40 uA, and T_os at fast_hot (251.1 ns), f_max at slow_cold
+       (1.880 MHz) and the one-shot's current at fast_hot (13.79 uA) kept
+       less than 10% margin.
+     - The four benches take IB from vfc_bias. The comparator's tail is
+       three units (doc/notes/100). The one-shot's CT is 40% cap_cmim and
+       60% PMOS gate oxide, RT is 108 plus 145 um, and its timing
+       comparators run at 1.75 uA (doc/notes/101).
+     - comp_* and os_* rows and their mismatch rows at every corner
+   * - R26
+     - minor
+     - fs counted the rise and the fall of PH2 from 4 us each on its own,
+       so with PH2 high at 4 us it paired the edges of two packets and read
+       T_os less one period (-682.8 ns on the typ waveform counted from
+       5.6 us).
+     - The fall is counted from its own rise (doc/notes/102).
+     - packet_tos row at every corner
+   * - R27
+     - minor
+     - The overrange row held only f(1.2 V) at 0.9 MHz or more, which a
+       part that saturates at 1.0 MHz, below its own full scale of
+       1.24 MHz at fast_hot, would pass.
+     - fs prints f(1.2 V)/f(1.0 V), and the new row overrange_ratio holds
+       it at 1.1 or more. The overrange row stays.
+     - overrange and overrange_ratio rows at every corner
+   * - R28
+     - serious
+     - With VIN held at 1.0 V through 50 ohm before VDDA rises (VDDA, VDDL
+       and VREF at 0 V), the p+ of the VIN gate's PMOS forward-biased its
+       n-well on VDDA, and its channel, gated from unpowered logic at 0 V,
+       passed VIN on to X. VIN drew 1.30 mA at typ, 0.85 mA at slow_cold
+       and 1.92 mA at fast_hot.
+     - The PMOS of the VIN gate and of the reference tie sit in wells of
+       their own, switched to the higher of their pin and VDDA by
+       cross-gated PMOS pairs, and their gate inverters run from the same
+       wells (doc/notes/110).
+     - vin_current_unpowered row at every corner; the VIN gate rows and
+       ref_test unchanged
+   * - R29
+     - minor
+     - The start-up pull-up XMSP of vfc_bias draws 1.15 uA at typ and
+       1.81 uA with ff devices at -40 C and 3.6 V for as long as the
+       reference runs, not the 0.1 uA of its comment, and nothing turned it
+       off. The comment of XMN7 and XMN8 in vfc_comp gave them half of side
+       A's current, where they carry half of the diode's.
+     - Both comments give the right figures, and the budget of vfc_bias
+       counts the start-up leg. XMSP's gate is PDH, and SU and both core
+       lines are clamped in power-down.
+     - standby_current row; ref_startup and the planted fault
+       bias_kick_on_nb unchanged
+   * - R30
+     - serious
+     - At the crossings T_os came to 243.6 ns (fast devices, -40 C, 3.0 V)
+       against 240 ns, and f_max to 1.837 MHz (ff with wcs passives)
+       against 1.8 MHz. The rppd and cap_cmim corners each move the timer's
+       RC by 10% in the same direction, 1.5:1 in all.
+     - CT is partly PMOS gate oxide, which moves by 4% with the process
+       corner and against the MIM at the main corners, and RT is split
+       again (doc/notes/101). Both keep 5% margin at every corner and
+       crossing.
+     - ``make crossings``; os_pulse, os_fmax and packet_tos rows
 
 Runs
 ====

@@ -27,6 +27,7 @@ f = VIN / (Rin x Cref x VREF), so comparator delay and T_os do not enter f.
                     +------------------------------ vfc_oneshot <----------------------+
  vfc_bias -> bias currents                               | FOUT_HV
                                                        vfc_ls --> FOUT --> vfc_counter --> SDO, SFRM
+ PD (VDDL) --[vfc_lsup]--> PDH, PDB --> vfc_bias, vfc_comp, vfc_oneshot, vfc_switch
 ```
 
 Three choices set the design apart.
@@ -46,11 +47,11 @@ also drawn (datasheet, section 13).
 
 | Block | Contents |
 |---|---|
-| vfc_bias | beta multiplier with an rppd resistor, start-up branch, four 5 uA outputs |
+| vfc_bias | beta multiplier with an rppd resistor, start-up branch, four 5 uA outputs, power-down clamps |
 | vfc_amp | PMOS pair with body at VDDA, NMOS mirror, common-source second stage, Cc 1 pF, Rz, Cref as four 0.625 pF units |
 | vfc_comp | two-stage continuous-time comparator, about 20 mV of hysteresis with 2 mV sigma under mismatch |
-| vfc_oneshot | rppd and cap_cmim timer against 0.6 and 0.35 of VREF, hold-off, PH1/PH2/PH3 drivers with gaps timed from the bias |
-| vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF |
+| vfc_oneshot | rppd timer on cap_cmim and PMOS gate oxide against 0.6 and 0.35 of VREF, hold-off, PH1/PH2/PH3 drivers with gaps timed from the bias |
+| vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF, fail-safe wells for the VIN gate and the reference tie |
 | vfc_ls | HV inverter on VDDL followed by a thin-oxide inverter |
 | vfc_lsup | power-down shifter from VDDL up to VDDA, ratioed, asserting power-down when VDDL is missing |
 | vfc | the leaves, Rin, Cint and wire loads |
