@@ -49,11 +49,11 @@ CWFOUT fout 0 20f
 .control
 * The macro stays in power-down until VDDL is up, so VINT starts the loop
 * from near 0 V. The settle measurement needs ten settled periods after the
-* edge it reports, so 28 us after the second ramp leaves about 16 us for
-* settling at slow_cold. A later settling fails the measurement, and the row
-* with it.
+* edge it reports, so 20 us after the second ramp leaves about 8 us for
+* settling at slow_cold, where the loop settles in about 4 us. A later
+* settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb) v(xdut.pdh)
-tran 0.5n 48u 0 2n
+tran 0.5n 40u 0 2n
 
 * start-up figures for the log
 meas tran vint_10us find v(xdut.vint) at=10u

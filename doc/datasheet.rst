@@ -50,7 +50,9 @@ vfc_amp is also drawn (section 13).
      - Contents
    * - vfc_bias
      - beta multiplier with an rppd resistor, start-up branch, four 5 uA
-       outputs, power-down clamps on every gate line
+       outputs, power-down clamps on every gate line; the start-up leg keeps
+       drawing 1.15 uA at typ (1.81 uA with ff devices at -40 C and 3.6 V)
+       while the reference runs
    * - vfc_amp
      - PMOS pair, NMOS mirror, common-source second stage, Cc 1 pF with a
        nulling resistor Rz, and Cref as four 0.625 pF units
@@ -195,16 +197,16 @@ simulation corners combine them as typ (tt devices and passives, 3.3 V, 1.2 V,
 4. Electrical characteristics
 =============================
 
-The tables below come from the sign-off in ``.ci/run`` on a clean clone of
-commit 2701805 with an empty HOME (2026-12-25). Every row holds at each corner
-of section 3. A row with one value is asked at typ only, and a mismatch row gives
-the mean less and plus 3 sigma of its fixed-seed samples at typ. A value in
-parentheses names a supply or temperature moved from the corner's own. The
-Source column says what was simulated: "extracted vfc_amp" is the whole
-circuit or the amplifier with vfc_amp as its extracted layout (capacitance
-only) and every other block as its schematic with estimated wire loads,
-"schematic" is a block bench on schematics alone. The Status column is the
-sign-off's judgement, and a stretch row gates nothing.
+The tables below come from ``.ci/run`` on a clean clone of commit 286baf2 with
+an empty HOME (2026-12-26, 2107 s on 8 cores). Every row holds at each corner
+of section 3. A row with one value is asked at typ only, and a mismatch row
+gives the mean less and plus 3 sigma of its fixed-seed samples at typ. A value
+in parentheses names a supply or temperature moved from the corner's own. The
+Source column says what was simulated: "extracted vfc_amp" is the whole circuit
+or the amplifier with vfc_amp as its extracted layout (capacitance only) and
+every other block as its schematic with estimated wire loads, "schematic" is a
+block bench on schematics alone. The Status column is the sign-off's judgement,
+and a stretch row gates nothing.
 
 .. include:: characteristics.rst
 
@@ -290,31 +292,31 @@ gives its figures from the model bench of the same sign-off (extracted vfc_amp).
 ================================================ ======= ========= ========
 Figure                                           typ     slow_cold fast_hot
 ================================================ ======= ========= ========
-Full scale, model (MHz)                          1.01498 0.846762  1.23959
-Full scale, transistors (MHz)                    1.01472 0.846564  1.23924
-fs_err_pct (row: -1 to 1 %)                      +0.0257 +0.0235   +0.0285
+Full scale, model (MHz)                          1.01494 0.84673   1.23953
+Full scale, transistors (MHz)                    1.01468 0.846533  1.23917
+fs_err_pct (row: -1 to 1 %)                      +0.0257 +0.0233   +0.0285
 1/(Rin Cref VREF) (MHz)                          1.00766 0.841672  1.22885
 Nonlinearity, model (% FS)                       0.00888 0.00882   0.00877
-Nonlinearity, nl bench (% FS)                    0.0103  0.01068   0.01005
-VG at S4 opening at full scale, model (mV)       -2.004  -0.739    -3.019
-VG at S4 opening at full scale, transistors (mV) -1.984  -0.724    -3.001
+Nonlinearity, nl bench (% FS)                    0.01032 0.0107    0.01009
+VG at S4 opening at full scale, model (mV)       -1.969  -0.7083   -2.978
+VG at S4 opening at full scale, transistors (mV) -1.949  -0.6947   -2.96
 Rin (kohm)                                       395.72  431.12    360.14
 DC gain (dB)                                     86.91   88.33     85.16
 VG at VINT = 1.06 V (mV)                         -0.281  -0.201    -0.418
 GBW (MHz)                                        27.55   23.06     34.02
-Cref (pF)                                        2.508   2.756     2.260
+Cref (pF)                                        2.508   2.756     2.26
 Cint (pF)                                        20.01   22.01     18.02
-Packet charge (pC)                               2.4877  2.7369    2.2385
-Switches' charge (fC)                            -10.5   -12.6     -9.7
-Leakage into VG at 85 C (pA)                     0.010   0.0029    0.063
-Comparator delay (ns)                            33.2    35.6      31.3
+Packet charge (pC)                               2.4878  2.737     2.2386
+Switches' charge (fC)                            -10.5   -12.6     -9.73
+Leakage into VG at 85 C (pA)                     0.01    0.0029    0.063
+Comparator delay (ns)                            37.8    40.9      35.3
 ================================================ ======= ========= ========
 
 The model takes the plate voltage at S1 opening from the packet deck's rate at
 half scale, so it assumes that Cref recharges within PH1 at every rate. The
 planted fault pulldown_size_s1_s2 (S1 and S2 drawn at the size of a weak
 pull-down) breaks that assumption, and its full scale leaves the model's by
--3.94% at typ, -1.98% at slow_cold and -6.60% at fast_hot in the faults check
+-4.01% at typ, -1.77% at slow_cold and -7.97% at fast_hot in the faults check
 of the same sign-off. The model's nonlinearity lies below the nl bench's because
 its VG slope comes from the gain-bandwidth alone and it does not carry the
 input-side term of the bow (about 8% of it at typ). ``make model`` prints the
@@ -328,7 +330,7 @@ transient, so the noise is an estimate. It comes from a .noise analysis of the
 integrator front end in PH1 (Rin, the VIN gate and the amplifier with Cint),
 referred to VIN and integrated from 1 Hz to 10 kHz. Every run checks that a
 lone Rin gives its thermal noise 4kTR within -5 and +20% (at typ it gave
-80.99 nV/rtHz, equal to 4kTR to four digits), that the solver is Sparse (KLU
+80.99 nV/rtHz against 80.99 nV/rtHz of 4kTR), that the solver is Sparse (KLU
 breaks .noise), that every device term is finite and not negative, and that
 the VIN gate's term lies above zero and below that of 200 ohm.
 The next table gives the estimate and its terms from the model bench of the
@@ -336,16 +338,16 @@ same sign-off (extracted vfc_amp). The model integrates the spectrum between
 its points as a power law. ngspice's own integral over the same band reads
 about 6% higher, and it also meets the stretch row.
 
-=========================================== ===== ========= ========
-Term (uV rms, 1 Hz to 10 kHz)               typ   slow_cold fast_hot
-=========================================== ===== ========= ========
-Rin                                         8.58  7.89      8.94
-Amplifier                                   13.97 12.18     15.44
-VIN gate                                    0.077 0.063     0.087
-Other devices                               0.22  0.17      0.41
-Total, noise_uv_rms (stretch row: 50 uV)    15.50 13.70     16.89
-ngspice's own integral over the same band   16.40 14.51     17.84
-=========================================== ===== ========= ========
+========================================= ===== ========= ========
+Term (uV rms, 1 Hz to 10 kHz)             typ   slow_cold fast_hot
+========================================= ===== ========= ========
+Rin                                       8.58  7.89      8.94
+Amplifier                                 13.97 12.18     15.44
+VIN gate                                  0.077 0.063     0.087
+Other devices                             0.22  0.17      0.41
+Total, noise_uv_rms (stretch row: 50 uV)  15.5  13.7      16.89
+ngspice's own integral over the same band 16.4  14.51     17.84
+========================================= ===== ========= ========
 
 The amplifier's share is mostly flicker noise of the input pair below about
 1 kHz. A counted gate of length T averages the input over T, so the noise-limited
@@ -383,23 +385,23 @@ extracted vfc_amp).
      - Mid-scale error against the two-point line (% FS)
      - Full-scale frequency change (%)
    * - mean
-     - -0.29
-     - +0.03
-     - +0.015
-     - +0.058
+     - -0.03
+     - +0.00
+     - +0.002
+     - +0.006
    * - mean less 3 sigma
-     - -3.54
-     - +0.35
-     - +0.18
-     - +0.71
+     - -3.33
+     - +0.33
+     - +0.166
+     - +0.666
    * - mean plus 3 sigma
-     - +2.96
-     - 0 Hz up to VIN = 2.96 mV
-     - -0.15
-     - -0.59
+     - +3.26
+     - 0 Hz up to VIN = 3.26 mV
+     - -0.163
+     - -0.653
 
 The transfer_mid row is judged at typ without mismatch. A part at the 3 sigma
-ends of the offset misses the line through 0 Hz at mid-scale by up to 0.18% of
+ends of the offset misses the line through 0 Hz at mid-scale by up to 0.17% of
 full scale, so a test of mid-scale against a two-point line must first measure
 the zero point. The comparator and the one-shot were sampled in the same way
 (20 samples each), and their rows in section 4 hold under mismatch.
@@ -439,6 +441,9 @@ VIN at 1.0 V and the change measured against a 50 ohm source.
      - 6.325
      - 1.042433
      - +27309
+
+In power-down the divider is opened at its foot, and VREF draws at most
+0.27 nA (standby_vref_current, fast_hot, section 15).
 
 VREF must come from a buffered source below 250 ohm to keep the change of full
 scale within 0.1%. The gain then moves by about 4 ppm per ohm of source
@@ -489,10 +494,12 @@ The settling times behind the 50 us wait come from the tsel_recovery and
 powerup_settle rows of section 4. A part whose VG offset is positive parks
 VINT at the upper rail while the input is tied to VSS (TSEL 01), and VINT must
 then ramp down to the threshold once TSEL selects VREF, which took at most
-24.9 us at slow_cold. After power-up, with VDDA ramped before VDDL, every period
-was settled within 0.6 us of the end of the VDDL ramp, and with VDDL ramped
-first within 5.57 us of the end of the VDDA ramp (typ, ``make
-powerup-vddl-first``, an earlier one-shot of commit d132532).
+24.9 us at slow_cold. At power-up the macro stays in power-down until VDDL is
+up (section 15), so the loop starts from VINT near 0 V. With VDDA ramped before
+VDDL, every period was settled within 4.15 us of the end of the VDDL
+ramp (powerup_settle, slow_cold), and with VDDL ramped first within 5.64 us of
+the end of the VDDA ramp (typ, ``make powerup-vddl-first``, schematic, design
+of commit d79ff07).
 
 With TSEL at 00 and VIN at 0 V the reading lies between 0 and the offset's
 share of full scale (section 10), and with TSEL at 01 node X sits
@@ -574,39 +581,39 @@ f(1.0 V) in the nl bench (MHz) –           1.0181        0.8490    1.2439   1.
 
 Each block's shortest bench and the whole-circuit fs bench were run once at the
 crossings that the ranges allow, on the schematic, with ``make crossings``
-(commit 34efef9 with the rows of c0a5d15, 2026-12-25; the analog design has not
-changed since). The passive corners against the transistor corners run from
-build/crossings/vfc_cross.toml, which bench/make_crossings.py writes from
-signoff/vfc.toml. The next table gives every figure that a row judges, and
-every figure met its row.
+(commit 286baf2 with the power-up deck of 40 us, 2026-12-26). The passive
+corners against the transistor corners run from build/crossings/vfc_cross.toml,
+which bench/make_crossings.py writes from signoff/vfc.toml. The next table
+gives every figure that a row judges, and every figure met its row.
 
 ========== ================ ======== ================ ======= ======= ========================================
 Bench      Figure           slow hot fast cold, 3.0 V ss, bcs ff, wcs Limit
 ========== ================ ======== ================ ======= ======= ========================================
 startup    t_settle_us      8.79     9.025            8.786   8.936   ≤ 20 us (ref_startup)
 amp_ac     gain_db          85.95    87.41            84.42   86.06   ≥ 66 dB (amp_gain)
-amp_ac     pm_deg           74.32    68.23            70.48   74.29   ≥ 60 deg (amp_phase_margin)
+amp_ac     pm_deg           74.33    105.2            70.49   74.3    ≥ 60 deg (amp_phase_margin)
 amp_offset vos_mv           -0.3402  -0.2513          -0.5103 -0.3131 ≥ -15 and ≤ 15 mV (one run, no mismatch)
-comp_tb    hyst_mv          22.59    18.07            22.6    20.07   ≥ 10 and ≤ 30 mV
-comp_tb    icomp_ua         30.42    30.84            30.42   31.23   ≤ 40 uA
-comp_tb    tpd_ns           37.27    29.47            37.27   35.76   ≤ 50 ns
-oneshot_tb tos_ns           361.8    243.6            257     364     ≥ 240 and ≤ 400 ns
-oneshot_tb gap12_ns         20.24    16.41            17.63   23.27   ≥ 10 ns
-oneshot_tb lag23_ns         32.27    25.37            27.42   36.94   ≥ 15 ns
-oneshot_tb gap31_ns         19.34    15.54            16.71   22.23   ≥ 10 ns
-oneshot_tb ios_ua           10.45    9.98             9.564   12.45   ≤ 15 uA
-oneshot_tb fmax_mhz         1.85     2.723            2.557   1.837   ≥ 1.8 MHz
-oneshot_tb hold_ns          159.7    108.3            117.5   158.4   ≥ 100 ns
-oneshot_tb ph1_ns           108.1    67.39            73.36   99.24   ≥ 50 ns
+comp_tb    hyst_mv          22.42    17.68            22.74   20.07   ≥ 10 and ≤ 30 mV
+comp_tb    icomp_ua         25.07    24.53            34.37   25.97   ≤ 40 uA
+comp_tb    tpd_ns           41.85    33.85            36.58   40.08   ≤ 50 ns
+oneshot_tb tos_ns           340.2    264.8            259.8   355.4   ≥ 240 and ≤ 400 ns
+oneshot_tb gap12_ns         19.43    16.34            12.72   22.34   ≥ 10 ns
+oneshot_tb lag23_ns         31.78    26.05            20.18   36.4    ≥ 15 ns
+oneshot_tb gap31_ns         18.95    15.86            12.29   21.78   ≥ 10 ns
+oneshot_tb ios_ua           9.851    9.585            11.67   11.91   ≤ 15 uA
+oneshot_tb fmax_mhz         1.986    2.548            2.607   1.905   ≥ 1.8 MHz
+oneshot_tb hold_ns          144.7    112.1            111.7   148.2   ≥ 100 ns
+oneshot_tb ph1_ns           93.95    70.17            79.26   89.98   ≥ 50 ns
 ls_tb      ils_ua           0.02902  0.03628          0.02902 0.04098 ≤ 2 uA
 switch_tb  ron_in_max_ohm   73.71    37.97            73.71   45.36   ≤ 200 ohm
 switch_tb  ron_in_delta_ohm 31       13.56            31      11.77   ≤ 40 ohm
 fs         f_fs_mhz         0.8328   1.268            1.244   0.8325  ≥ 0.75 and ≤ 1.35 MHz
-fs         vg_max_mv        12.28    17.41            10.6    22.19   ≤ 50 mV
-fs         vg_min_mv        -33.66   -29.53           -40.39  -34.39  ≥ -50 mV
-fs         cb_min_mv        -135.9   -137.2           -135.9  -152.2  ≥ -200 mV
-fs         tos_ns           360.9    243.8            249.5   363.2   ≥ 240 and ≤ 400 ns
+fs         vg_max_mv        12.22    17.31            10.59   22.08   ≤ 50 mV
+fs         vg_min_mv        -33.69   -29.5            -40.37  -34.31  ≥ -50 mV
+fs         cb_min_mv        -135.7   -137             -135.7  -152.2  ≥ -200 mV
+fs         tos_ns           340.1    264.8            259.6   355.4   ≥ 240 and ≤ 400 ns
 fs         f_1v2_mhz        0.9991   1.521            1.493   0.9988  ≥ 0.9 MHz
+fs         f_ratio_1v2      1.2      1.2              1.2     1.2     ≥ 1.1 (overrange_ratio)
 ========== ================ ======== ================ ======= ======= ========================================
 
 ===================== ===========================================================================================================
@@ -618,9 +625,9 @@ ss, bcs (3.0 V, 85 C) ``signoff sim build/crossings/vfc_cross.toml BENCH --corne
 ff, wcs (3.6 V, 85 C) ``signoff sim build/crossings/vfc_cross.toml BENCH --corner ff_wcs --schematic``
 ===================== ===========================================================================================================
 
-The thinnest figures at the crossings are T_os, 243.6 ns fast and cold at
-3.0 V against 240 ns, and f_max, 1.837 MHz with ff devices and wcs passives
-against 1.8 MHz.
+T_os ran from 259.6 ns (ss devices, bcs passives, fs) to 355.4 ns (ff devices,
+wcs passives), within 252 to 380 ns, and f_max was at least 1.905 MHz (ff
+devices, wcs passives), so both keep 5% of margin.
 
 14.3 Restart and the transfer bow
 ---------------------------------
@@ -638,28 +645,128 @@ input levels (schematic, commit d74a63f). At typ the bow's curvature is
 coefficient (1.4 ppm over the range) and VREF's drop across its 50 ohm source
 do not reach it.
 
-15. Not yet done
+15. Power-down
+==============
+
+PD high powers the macro down. vfc_lsup shifts PD from VDDL up to VDDA as PDH
+and its complement PDB. vfc_bias then stops its start-up branch and clamps its
+core lines and its four output lines, so every mirror of the macro is off. The
+input mux selects the ground tie whatever TSEL is, so VIN sees only junction
+leakage and Cint keeps its charge. The one-shot's divider from VREF is opened
+at its foot, the comparator's output is held low, the one-shot is forced to its
+idle state (PH1 high, PH2 and PH3 low) from any point of a packet, S4's gate is
+pulled low, and FOUT is low. When PD falls, the reference starts as at power-up
+and the loop resumes from wherever VINT drifted.
+
+vfc_lsup is ratioed, not cross-coupled. A weak HV PMOS (0.5/200 um) pulls its
+internal node up, which asserts power-down, and an HV NMOS driven by NOT PD
+from a thin-oxide inverter on VDDL overrides it. A missing or collapsed VDDL
+therefore powers the macro down whatever VDDA does, and the macro stays in
+power-down at power-up until VDDL is up. The NMOS is sized against the PMOS at
+VDDA 3.6 V with VDDL 1.08 V and ss devices at -40 C, where it gives about 33
+times the pull-up's current. While PD is low the pull-up draws 39 to 162 nA
+from VDDA.
+
+The next table gives the power-down rows from ``.ci/run`` on a clean clone of
+commit 286baf2 with an empty HOME (2026-12-26, 2107 s on 8 cores). The first
+six come from transients of the whole macro, every analog block as
+transistors, and of the counter alone, and the last three from benches of the
+switches with the bias, the amplifier, Rin and Cint. The standby bench holds PD
+high from the supply ramp on with VIN at 1.0 V, and the test counter's leakage
+is a bench of its own, with CLK stopped after reset on its own VDDL supply.
+vddl_loss lets VDDL fall to 0 V over 100 ns while the macro converts with PD
+low, and reads IDDA 3 us later. The wakeup bench asserts PD with a FOUT rise,
+so that it cuts a packet, holds it for about 2 us and releases
+it, with VIN at 1.0 V throughout.
+
+===================================================== ======= ========= ========= =========
+Figure                                                Limit   typ       slow_cold fast_hot
+===================================================== ======= ========= ========= =========
+IDDA plus the macro's own IDDL, PD high, VIN at 1.0 V ≤ 1 uA  0.01184   0.006884  0.02686
+VIN current, PD high                                  ≤ 10 nA 0.0005283 1.653e-06 0.1117
+VREF current, PD high                                 ≤ 10 nA 0.05222   0.03927   0.2701
+Test counter on its own VDDL, CLK stopped             ≤ 5 uA  0.03755   0.002504  1.877
+IDDA 3 us after VDDL collapses, PD low                ≤ 1 uA  0.02283   0.01625   0.03284
+Wake-up, PD falling to every period within 0.1%       ≤ 50 us 1.151     1.25      0.3544
+VIN current, switches alone, PDH high mid-packet      ≤ 10 nA 0.0005207 2.227e-06 0.1099
+S4 open after PDH rises mid-packet                    ≤ 20 ns 1.46      1.316     1.585
+VIN current with VDDA at 0 V, VIN at 1.0 V            ≤ 10 uA 2.273e-05 5.514e-05 0.0004743
+===================================================== ======= ========= ========= =========
+
+The delays of vfc_lsup come from bench/lsup_tb.sp (schematic, design of
+commit d628553, 2026-12-26), with the clamps' gates as its load. They are given
+in the next table.
+
+==================================================== ========= === ========
+Delay (ns)                                           slow_cold typ fast_hot
+==================================================== ========= === ========
+PD rising to PDH at half of VDDA                     75        78  88
+PD falling to PDH at half of VDDA                    86        54  41
+VDDL falling through half its level to PDH rising    183       177 181
+==================================================== ========= === ========
+
+While PD is high, FOUT is low and the test counter counts nothing. The counter
+keeps its supply and its state, so a tester that wakes the macro must discard
+two words, as after any change of TSEL or WSEL (section 12).
+
+16. Absolute maximum ratings
+============================
+
+The next table gives the limits beyond which the macro may draw input current
+or be damaged. The VIN and VREF figures come from bench/vin_unpowered.sp
+(schematic, commit 9932501, 2026-12-26), which sweeps each pin with VDDA at 0 V
+and at each corner's supply, and finds where the pin's current reaches 10 uA.
+The others are design values. The kit's models hold no breakdown, so no
+simulation can back a supply or gate limit, and those are set at the top of
+the operating ranges of section 3 with the usual 0.3 V of junction margin.
+
+========= ==================== ====== =========== ==============================================================
+Pin       Condition            Min    Max         Source
+========= ==================== ====== =========== ==============================================================
+VDDA                           -0.3   3.6         design value, the top of the operating range
+VDDL                           -0.3   1.32        design value, the top of the operating range
+VIN       VDDA at 0 V          -0.3   3.6         vin_unpowered: 10 uA at -0.39 V (fast_hot); at most 1.09 nA from 0 to 3.6 V
+VIN       VDDA on              -0.3   VDDA - 0.3  vin_unpowered: 10 uA at VDDA - 0.16 V (slow_cold)
+VREF      VDDA at 0 V          -0.3   3.6         vin_unpowered, the switches alone: 10 uA at -0.39 V; at most 1.11 nA up to 3.6 V
+VREF      VDDA on              -0.3   VDDA - 0.3  vin_unpowered, the switches alone: 10 uA at VDDA - 0.16 V (slow_cold)
+TSEL[1:0]                      -0.3   VDDA + 0.3  design value, HV gates only
+PD                             -0.3   VDDL + 0.3  design value, thin-oxide gates only
+========= ==================== ====== =========== ==============================================================
+
+With VDDA at 0 V the PMOS of the VIN gate and of the reference tie sit in wells
+that follow the higher of their pin and VDDA, so a sensor that is powered
+before the macro draws no current from its pin (vin_current_unpowered row,
+section 4). With VDDA on, a pin within about a threshold of VDDA turns neither
+well switch on, and the VIN gate's PMOS then leaks into the ground tie, which
+sets the VDDA - 0.3 V limit. The converted range ends at 1.2 V, far below it.
+The VREF figures cover the switches only. The comparator's input is a gate,
+and the one-shot's divider was not swept with VDDA at 0 V.
+
+17. Not yet done
 ================
 
 Every row of the specification is built and runs in CI. The following is not
 done or not run.
 
-- Only vfc_amp is drawn. The other blocks, Rin, Cint and the macro's top level
-  are schematics with estimated wire loads, and signoff labels every row of
-  signoff/vfc.toml "schematic" although vfc_amp is extracted in those runs.
+- Only vfc_amp is drawn. The other blocks, vfc_lsup among them, Rin, Cint and
+  the macro's top level are schematics with estimated wire loads, and signoff
+  labels every row of signoff/vfc.toml "schematic" although vfc_amp is
+  extracted in those runs.
 - The test counter is routed on its own (section 12) and is not placed in the
   macro.
 - The noise is an estimate from .noise, as section 9 says.
 - The input-side share of the transfer bow (8% at typ) is not split between
   the VIN gate and the mean of VG over a period, and the model does not carry it.
-- The whole-circuit agreement of the counter was run at typ only, and its FOUT
-  edges came no closer than 5.7 ns to a CLK edge. Edges at every phase of the
-  window were run on the counter alone.
-- The power-up bench holds VIN at 1.0 V from time zero. Until VDDA rises, the
-  input gate's PMOS junction conducts into VDDA through the 50 ohm source, and
-  no row covers the input current with the supply off.
+- The whole-circuit agreement of the counter was run at typ only. Edges at
+  every phase of the window were run on the counter alone.
 - Whether a VREF source above 50 ohm bends the transfer curve was not run.
-- The macro has no offset or gain trim. A resistor trim for gain is later work.
-- Thin margins: os_fmax at slow_cold (8%), T_os and f_max at the crossings
-  (section 14.2), and the counter's hold slack at the fast corner (about
-  0.1 ns, which is the flow's hold margin).
+- The macro has no offset or gain trim. The seven-bit gain trim with a
+  tempco-compensated Rin is not built yet.
+- About 60% of the one-shot's timing capacitor is PMOS gate oxide against
+  VDDA, so a step on VDDA during a packet moves the end of the dump. No bench
+  covers a supply step, and the whole-circuit fixture ramps its supplies over
+  200 ns because a 50 ns ramp stopped the solver (doc/notes/103).
+- The wake-up bench holds PD for about 2 us. A longer power-down lets VINT
+  drift further, and was not run.
+- Thin margins: the counter's hold slack at the fast corner (about 0.1 ns,
+  which is the flow's hold margin).

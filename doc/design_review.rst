@@ -253,9 +253,9 @@ the fix and the row or run that covers it. Rows are those of
        reference runs, not the 0.1 uA of its comment, and nothing turned it
        off. The comment of XMN7 and XMN8 in vfc_comp gave them half of side
        A's current, where they carry half of the diode's.
-     - Both comments give the right figures, and the budget of vfc_bias
-       counts the start-up leg. XMSP's gate is PDH, and SU and both core
-       lines are clamped in power-down.
+     - Both comments give the right figures, and the datasheet counts the
+       start-up leg in the current of vfc_bias. XMSP's gate is PDH, and SU
+       and both core lines are clamped in power-down.
      - standby_current row; ref_startup and the planted fault
        bias_kick_on_nb unchanged
    * - R30
@@ -273,11 +273,13 @@ the fix and the row or run that covers it. Rows are those of
 Runs
 ====
 
-The figures below come from ``.ci/run`` on a clean clone of commit 2701805 on
-2026-12-25, which ran ``signoff run`` on signoff/vfc.toml and
-signoff/vfc_amp.toml. vfc_amp was its extracted layout, the other blocks their
-SPICE netlists. Each gives the typical corner first, then the worst of typ,
-slow_cold and fast_hot where the row runs at all three.
+The figures of R1 to R19 below come from ``.ci/run`` on a clean clone of commit
+2701805 on 2026-12-25, which ran ``signoff run`` on signoff/vfc.toml and
+signoff/vfc_amp.toml. Those of R22 to R30 come from ``.ci/run`` on a clean
+clone of commit 286baf2 with an empty HOME (2026-12-26, 2107 s on 8 cores)
+unless they name another run. vfc_amp was its extracted layout, the other
+blocks their SPICE netlists. Each gives the typical corner first, then the
+worst of typ, slow_cold and fast_hot where the row runs at all three.
 
 R1
   ``vg_open_mv`` -1.98 mV at typ, -3.00 mV at fast_hot; amplifier GBW
@@ -350,3 +352,45 @@ R19
   ``make vref-source`` at typ (commit 365bf0c, extracted vfc_amp): VREF
   current 6.51 uA, full scale +717 ppm at 200 ohm, +3431 ppm at 1 kohm and
   +27309 ppm at 10 kohm.
+R22
+  vddl_loss_current 0.02283 uA at typ, 0.01625 uA at
+  slow_cold and 0.03284 uA at fast_hot. In bench/lsup_tb.sp the
+  pull-up draws 39 to 162 nA while PD is low, PDH rises 177 to 183 ns after
+  VDDL falls through half its level, and the override NMOS gives about 33
+  times the pull-up's current at 3.6 V, 1.08 V, ss and -40 C (schematic,
+  design of commit d628553, doc/notes/120).
+R23
+  standby_current 0.01184 uA at typ, 0.006884 uA at slow_cold and
+  0.02686 uA at fast_hot; counter_leakage 0.03755 uA at typ and
+  1.877 uA at fast_hot; standby_vref_current at most
+  0.2701 nA (fast_hot) and standby_vin_current at most
+  0.1117 nA (fast_hot). The planted fault bias_pd_clamp_on_nb was caught
+  by standby_current.
+R25
+  comp_current 25.44 uA at typ and 34.83 uA at fast_hot;
+  comp_delay 40.9 ns at slow_cold; os_pulse from 271.8 to
+  334.4 ns; os_fmax 1.999 MHz at slow_cold; os_current
+  13.29 uA at fast_hot; comp_hysteresis_mismatch 15.49 to 23.37 mV
+  and os_pulse_mismatch 284.1 to 320 ns (mean and 3 sigma of 20
+  samples at typ), every bench on the real bias.
+R26
+  packet_tos 302.9 ns at typ, 334.4 ns at slow_cold and
+  271.8 ns at fast_hot, the fall counted from its own rise.
+R27
+  overrange_ratio 1.1997 at typ, 1.1997 at slow_cold and
+  1.1997 at fast_hot; overrange 1.016 MHz at slow_cold.
+R28
+  vin_current_unpowered 2.27e-05 uA at typ, 5.51e-05 uA at
+  slow_cold and 0.000474 uA at fast_hot, against 1298, 850 and
+  1918 uA for the switches of commit c849834 (hand-run deck). vin_gate_ron_change
+  14.1 ohm at typ, vin_gate_ron_change_hot 31 ohm, and ref_test
+  -0.02113% of full scale at typ.
+R29
+  ref_startup 8.922 us at typ and 9.049 us at slow_cold, as
+  before; the start-up leg draws nothing in power-down (standby_current under
+  R23), and the planted fault bias_kick_on_nb was caught.
+R30
+  ``make crossings`` (schematic, commit 286baf2 with the power-up deck of
+  40 us) gave T_os from 259.6 ns (ss devices, bcs passives) to 355.4 ns (ff
+  devices, wcs passives) and f_max of 1.905 MHz or more. In the sign-off os_pulse ran
+  from 271.8 to 334.4 ns and os_fmax was at least 1.999 MHz.

@@ -70,6 +70,14 @@ The macro has the pins in the next table.
 | PD | VDDL CMOS | high: power-down, every analog current off, input tied to VSS, FOUT low; a missing VDDL also powers down |
 | FOUT | VDDL CMOS | one pulse per packet, high for T_os |
 
+PD high powers the macro down. vfc_bias clamps every mirror off, the input is
+tied to VSS whatever TSEL is, the one-shot's divider is opened and the loop is
+held idle with FOUT low. vfc_lsup, which shifts PD up to VDDA, is ratioed, so a
+missing VDDL also powers the macro down. The PMOS of the VIN gate and of the
+reference tie sit in wells switched to the higher of their pin and VDDA, so an
+input that is driven before VDDA rises draws no current (datasheet, sections 15
+and 16).
+
 ## 2. Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every
@@ -77,8 +85,8 @@ corner with its source, the plots, the error model and the noise estimate, the
 test mode with the tester procedure, the layout and what is not yet done. This
 section keeps the rows of the specification.
 
-The next table comes from `.ci/run` on a clean clone of commit 2701805 with an
-empty HOME, made on 2026-12-25 (1714 s on 8 cores). It ran `signoff run` on
+The next table comes from `.ci/run` on a clean clone of commit 286baf2 with an
+empty HOME, made on 2026-12-26 (2107 s on 8 cores). It ran `signoff run` on
 signoff/vfc.toml and signoff/vfc_amp.toml. vfc_amp was simulated as its extracted
 layout (capacitance only) in every bench that contains it, and the other blocks as
 their SPICE netlists with estimated wire loads. signoff nevertheless labels every
@@ -89,34 +97,50 @@ plus 3 sigma of its 50 samples at typ.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| nonlinearity | ≤ 0.1 % FS | 0.0103 | 0.01068 | 0.01005 | met |
-| amp_offset | -15 to 15 mV | -3.544 to 2.964 | – | – | met |
+| nonlinearity | ≤ 0.1 % FS | 0.01032 | 0.0107 | 0.01009 | met |
+| amp_offset | -15 to 15 mV | -3.329 to 3.265 | – | – | met |
 | amp_gain | ≥ 66 dB | 86.91 | 88.33 | 85.16 | met |
-| amp_phase_margin | ≥ 60 deg | 68.17 | 68.62 | 66.53 | met |
-| full_scale | 0.75 to 1.35 MHz | 1.015 | 0.8466 | 1.239 | met |
+| amp_phase_margin | ≥ 60 deg | 68.18 | 68.63 | 66.54 | met |
+| full_scale | 0.75 to 1.35 MHz | 1.015 | 0.8465 | 1.239 | met |
 | ref_startup | ≤ 20 us | 8.922 | 9.049 | 8.853 | met |
-| supply_current | ≤ 400 uA | 184.7 | – | – | met |
-| transfer_mid | -0.1 to 0.1 % FS | 0.0354 | – | – | met |
-| ref_test | -0.1 to 0.1 % FS | -0.02141 | -0.01944 | -0.02379 | met |
-| model_agreement | -1 to 1 % | 0.02572 | 0.02347 | 0.02846 | met |
+| supply_current | ≤ 400 uA | 178 | – | – | met |
+| transfer_mid | -0.1 to 0.1 % FS | 0.03539 | – | – | met |
+| ref_test | -0.1 to 0.1 % FS | -0.02113 | -0.0187 | -0.02453 | met |
+| model_agreement | -1 to 1 % | 0.02573 | 0.02328 | 0.0285 | met |
 | counter_bench | ≤ 0 | 0 | – | – | met |
 | counter_reset | ≤ 0 | 0 | – | – | met |
 | counter_agreement | ≤ 1 counts | 0 | – | – | met |
 | counter_setup_slack | ≥ 0 ns | 14.97 | – | – | met |
 | counter_hold_slack | ≥ 0 ns | 0.0977 | – | – | met |
 | counter_routing | ≤ 0 | 0 | – | – | met |
-| nonlinearity_stretch | ≤ 0.02 % FS | 0.0103 | 0.01068 | 0.01005 | met (stretch) |
+| nonlinearity_stretch | ≤ 0.02 % FS | 0.01032 | 0.0107 | 0.01009 | met (stretch) |
 | noise_stretch | ≤ 50 uV | 15.5 | 13.7 | 16.89 | met (stretch) |
 
-Both verdicts were SIGNOFF PASS: 49 of 49 rows were met in vfc.toml, and
-vfc_amp.toml passed drc, lvs, pex and amp_gain_extracted (86.91, 88.33 and
-85.16 dB). signoff/pending is empty. The four planted faults were caught, each by
-the row or check that it aims at.
+Both verdicts were SIGNOFF PASS: 59 of 59 rows were met in vfc.toml, and
+vfc_amp.toml passed drc, lvs, pex and amp_gain_extracted. signoff/pending lists
+only the work of the gain trim, the drawn leaves and the hard macro, which is not
+built yet.
+
+The power-down rows are the project's own. The next table gives them from the
+same run (datasheet, section 15).
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| standby_current (IDDA plus the macro's IDDL, PD high) | ≤ 1 uA | 0.01184 | 0.006884 | 0.02686 |
+| standby_vin_current | ≤ 10 nA | 0.0005283 | 1.653e-06 | 0.1117 |
+| standby_vref_current | ≤ 10 nA | 0.05222 | 0.03927 | 0.2701 |
+| counter_leakage (CLK stopped) | ≤ 5 uA | 0.03755 | 0.002504 | 1.877 |
+| vddl_loss_current (IDDA after VDDL collapses) | ≤ 1 uA | 0.02283 | 0.01625 | 0.03284 |
+| wakeup_settle | ≤ 50 us | 1.151 | 1.25 | 0.3544 |
+| vin_current_unpowered (VDDA at 0 V, VIN at 1.0 V) | ≤ 10 uA | 2.27e-05 | 5.51e-05 | 0.000474 |
+
+The five planted faults were caught, each by the row or check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_kick_on_nb | the start-up kick of vfc_bias wired to NB | ref_startup: no settling time at any corner |
-| pulldown_size_s1_s2 | S1 and S2 drawn at the size of a weak pull-down | model_agreement: -3.94, -1.98 and -6.60 % at typ, slow_cold and fast_hot |
+| pulldown_size_s1_s2 | S1 and S2 drawn at the size of a weak pull-down | model_agreement: -4.01, -1.77 and -7.97 % at typ, slow_cold and fast_hot |
+| bias_pd_clamp_on_nb | the power-down clamp of PB, a PMOS to VDDA, wired to NB | standby_current: 246.3, 165.2 and 370.4 uA at typ, slow_cold and fast_hot |
 | rz_shorted | Rz bypassed by a Metal4 wire in the layout script | lvs of vfc_amp |
 | counter_window_end_drop | a pulse in a window's last cycle is dropped | counter_bench: 70 failures |
 
@@ -143,13 +167,13 @@ has no periodic noise analysis.
 
 | Figure | Source | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Full scale (MHz) | model | 1.01498 | 0.846762 | 1.23959 |
-| Full scale (MHz) | transistors, model bench | 1.01472 | 0.846564 | 1.23924 |
-| Nonlinearity (% FS) | model | 0.00888 | 0.00882 | 0.00877 |
-| Nonlinearity (% FS) | transistors, nl bench | 0.0103 | 0.01068 | 0.01005 |
-| VG at S4 opening at full scale (mV) | model | -2.004 | -0.739 | -3.019 |
-| VG at S4 opening at full scale (mV) | transistors, model bench | -1.984 | -0.724 | -3.001 |
-| Input noise in 1 Hz to 10 kHz (uV rms) | model, estimate | 15.50 | 13.70 | 16.89 |
+| Full scale (MHz) | model | 1.01494 | 0.84673 | 1.23953 |
+| Full scale (MHz) | transistors, model bench | 1.01468 | 0.846533 | 1.23917 |
+| Nonlinearity (% FS) | model | 0.008875 | 0.008821 | 0.00877 |
+| Nonlinearity (% FS) | transistors, nl bench | 0.01032 | 0.0107 | 0.01009 |
+| VG at S4 opening at full scale (mV) | model | -1.969 | -0.7083 | -2.978 |
+| VG at S4 opening at full scale (mV) | transistors, model bench | -1.949 | -0.6947 | -2.96 |
+| Input noise in 1 Hz to 10 kHz (uV rms) | model, estimate | 15.5 | 13.7 | 16.89 |
 
 ## 3. Commands
 

@@ -11,3 +11,8 @@ Before, the reference and the loop started during the VDDA ramp, and VINT sat ne
 ## 121.3 Fix
 
 None in the circuit: the row allows 50 us and the tester waits 50 us. The deck runs to 48 us, which leaves about 16 us for settling at slow_cold, and logs PDH at 10 and 20 us. The same command then gave 8.72 us, with PDH at VDDA at 10 us and at 0 V at 20 us.
+
+With the one-shot and comparator of doc/notes/101 and 100, powerup_settle came
+to 3.27, 4.15 and 1.53 us at typ, slow_cold and fast_hot in the sign-off of
+commit 286baf2, so the deck was put back to 40 us, which still leaves about
+8 us for settling at slow_cold and keeps CI's time below 35 minutes.
