@@ -564,7 +564,9 @@ beside the same rows with the extracted vfc_amp. The extracted columns come
 from the CI run on commit d74a63f, the schematic columns from ``signoff sim
 signoff/vfc.toml amp_ac --corner C --schematic`` and ``signoff sim
 signoff/vfc.toml nl --corner C --schematic`` on a clone of the same commit
-(2026-12-25). The analog design has not changed since.
+(2026-12-25). vfc_amp has not changed since. The comparator, the one-shot and
+the switches have, so the nonlinearity of section 4 differs slightly from
+these columns.
 
 ============================== =========== ============= ========= ======== ============= ========= ========
 Row                            Limit       Schematic typ slow_cold fast_hot Extracted typ slow_cold fast_hot

@@ -353,44 +353,40 @@ R19
   current 6.51 uA, full scale +717 ppm at 200 ohm, +3431 ppm at 1 kohm and
   +27309 ppm at 10 kohm.
 R22
-  vddl_loss_current 0.02283 uA at typ, 0.01625 uA at
-  slow_cold and 0.03284 uA at fast_hot. In bench/lsup_tb.sp the
-  pull-up draws 39 to 162 nA while PD is low, PDH rises 177 to 183 ns after
-  VDDL falls through half its level, and the override NMOS gives about 33
-  times the pull-up's current at 3.6 V, 1.08 V, ss and -40 C (schematic,
-  design of commit d628553, doc/notes/120).
+  vddl_loss_current 0.02283 uA at typ, 0.01625 uA at slow_cold and 0.03284 uA
+  at fast_hot. In bench/lsup_tb.sp the pull-up draws 39 to 162 nA while PD is
+  low, PDH rises 177 to 183 ns after VDDL falls through half its level, and
+  the override NMOS gives about 33 times the pull-up's current at 3.6 V, 1.08
+  V, ss and -40 C (schematic, design of commit d628553, doc/notes/120).
 R23
-  standby_current 0.01184 uA at typ, 0.006884 uA at slow_cold and
-  0.02686 uA at fast_hot; counter_leakage 0.03755 uA at typ and
-  1.877 uA at fast_hot; standby_vref_current at most
-  0.2701 nA (fast_hot) and standby_vin_current at most
-  0.1117 nA (fast_hot). The planted fault bias_pd_clamp_on_nb was caught
+  standby_current 0.01184 uA at typ, 0.006884 uA at slow_cold and 0.02686 uA
+  at fast_hot; counter_leakage 0.03755 uA at typ and 1.877 uA at fast_hot;
+  standby_vref_current at most 0.2701 nA (fast_hot) and standby_vin_current at
+  most 0.1117 nA (fast_hot). The planted fault bias_pd_clamp_on_nb was caught
   by standby_current.
 R25
-  comp_current 25.44 uA at typ and 34.83 uA at fast_hot;
-  comp_delay 40.9 ns at slow_cold; os_pulse from 271.8 to
-  334.4 ns; os_fmax 1.999 MHz at slow_cold; os_current
-  13.29 uA at fast_hot; comp_hysteresis_mismatch 15.49 to 23.37 mV
-  and os_pulse_mismatch 284.1 to 320 ns (mean and 3 sigma of 20
-  samples at typ), every bench on the real bias.
+  comp_current 25.44 uA at typ and 34.83 uA at fast_hot; comp_delay 40.9 ns at
+  slow_cold; os_pulse from 271.8 to 334.4 ns; os_fmax 1.999 MHz at slow_cold;
+  os_current 13.29 uA at fast_hot; comp_hysteresis_mismatch 15.49 to 23.37 mV
+  and os_pulse_mismatch 284.1 to 320 ns (mean and 3 sigma of 20 samples at
+  typ), every bench on the real bias.
 R26
-  packet_tos 302.9 ns at typ, 334.4 ns at slow_cold and
-  271.8 ns at fast_hot, the fall counted from its own rise.
+  packet_tos 302.9 ns at typ, 334.4 ns at slow_cold and 271.8 ns at fast_hot,
+  the fall counted from its own rise.
 R27
-  overrange_ratio 1.1997 at typ, 1.1997 at slow_cold and
-  1.1997 at fast_hot; overrange 1.016 MHz at slow_cold.
+  overrange_ratio 1.1997 at typ, 1.1997 at slow_cold and 1.1997 at fast_hot;
+  overrange 1.016 MHz at slow_cold.
 R28
-  vin_current_unpowered 2.27e-05 uA at typ, 5.51e-05 uA at
-  slow_cold and 0.000474 uA at fast_hot, against 1298, 850 and
-  1918 uA for the switches of commit c849834 (hand-run deck). vin_gate_ron_change
-  14.1 ohm at typ, vin_gate_ron_change_hot 31 ohm, and ref_test
-  -0.02113% of full scale at typ.
+  vin_current_unpowered 2.27e-05 uA at typ, 5.51e-05 uA at slow_cold and
+  0.000474 uA at fast_hot, against 1298, 850 and 1918 uA for the switches of
+  commit c849834 (hand-run deck). vin_gate_ron_change 14.1 ohm at typ,
+  vin_gate_ron_change_hot 31 ohm, and ref_test -0.02113% of full scale at typ.
 R29
-  ref_startup 8.922 us at typ and 9.049 us at slow_cold, as
-  before; the start-up leg draws nothing in power-down (standby_current under
-  R23), and the planted fault bias_kick_on_nb was caught.
+  ref_startup 8.922 us at typ and 9.049 us at slow_cold, as before; the
+  start-up leg draws nothing in power-down (standby_current under R23), and
+  the planted fault bias_kick_on_nb was caught.
 R30
-  ``make crossings`` (schematic, commit 286baf2 with the power-up deck of
-  40 us) gave T_os from 259.6 ns (ss devices, bcs passives) to 355.4 ns (ff
-  devices, wcs passives) and f_max of 1.905 MHz or more. In the sign-off os_pulse ran
-  from 271.8 to 334.4 ns and os_fmax was at least 1.999 MHz.
+  ``make crossings`` (schematic, commit 286baf2 with the power-up deck of 40
+  us) gave T_os from 259.6 ns (ss devices, bcs passives) to 355.4 ns (ff
+  devices, wcs passives) and f_max of 1.905 MHz or more. In the sign-off
+  os_pulse ran from 271.8 to 334.4 ns and os_fmax was at least 1.999 MHz.
