@@ -119,7 +119,9 @@ plus 3 sigma of its 50 samples at typ.
 Both verdicts were SIGNOFF PASS: 59 of 59 rows were met in vfc.toml, and
 vfc_amp.toml passed drc, lvs, pex and amp_gain_extracted. signoff/pending lists
 only the work of the gain trim, the drawn leaves and the hard macro, which is not
-built yet.
+built yet. `.ci/run` on commit 92dfc3f, whose power-up deck is 40 us in
+place of 48 us, gave the same figure in every row, in 2122 s. Both runs are
+above the 30 minutes that CI aims at, and about half a minute above 35.
 
 The power-down rows are the project's own. The next table gives them from the
 same run (datasheet, section 15).
