@@ -737,11 +737,12 @@ PD                             -0.3   VDDL + 0.3  design value, thin-oxide gates
 
 With VDDA at 0 V the PMOS of the VIN gate and of the reference tie sit in wells
 that follow the higher of their pin and VDDA, so a sensor that is powered
-before the macro draws no current from its pin (vin_current_unpowered row,
-section 4). With VDDA on, a pin within about a threshold of VDDA turns neither
-well switch on, and the VIN gate's PMOS then leaks into the ground tie, which
-sets the VDDA - 0.3 V limit. The converted range ends at 1.2 V, far below it.
-The VREF figures cover the switches only. The comparator's input is a gate,
+before the macro draws below 0.5 nA from its pin at 1.0 V
+(vin_current_unpowered row, section 4), and at most 46 nA while VDDA ramps past
+it (doc/notes/110). With VDDA on, a pin within about a threshold of VDDA turns
+neither well switch on, and the VIN gate's PMOS then leaks into the ground tie,
+which sets the VDDA - 0.3 V limit. The converted range ends at 1.2 V, far below
+it. The VREF figures cover the switches only. The comparator's input is a gate,
 and the one-shot's divider was not swept with VDDA at 0 V.
 
 17. Not yet done

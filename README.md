@@ -75,8 +75,8 @@ tied to VSS whatever TSEL is, the one-shot's divider is opened and the loop is
 held idle with FOUT low. vfc_lsup, which shifts PD up to VDDA, is ratioed, so a
 missing VDDL also powers the macro down. The PMOS of the VIN gate and of the
 reference tie sit in wells switched to the higher of their pin and VDDA, so an
-input that is driven before VDDA rises draws no current (datasheet, sections 15
-and 16).
+input that is driven before VDDA rises draws below 0.5 nA at 1.0 V, and at most
+46 nA while VDDA ramps past it (datasheet, sections 15 and 16).
 
 ## 2. Results
 

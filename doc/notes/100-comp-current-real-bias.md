@@ -14,5 +14,6 @@ The tail mirror XMPT is cut from 16 to 12 um (a tail of 3 units). On the real
 bias comp_tb then gives 34.82 uA at fast_hot, and the delay at 10 mV overdrive
 rises from 35.62 to 40.43 ns at slow_cold, the corner with the least bias.
 Hysteresis moves by less than 0.25 mV because it is set by the ratio of the
-cross-coupled loads to the diodes, not by the tail. The second stage draws about 8 uA at fast_hot (the total less five units), so
-halving it would have saved about 4 uA, too little on its own.
+cross-coupled loads to the diodes, not by the tail. The second stage draws
+about 8 uA at fast_hot (the total less five units), so halving it would have
+saved about 4 uA, too little on its own.
