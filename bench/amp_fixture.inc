@@ -5,6 +5,7 @@
 .include ../design/vfc_amp.spice
 .include ../design/vfc_comp.spice
 .include ../design/vfc_switch.spice
+.include ../design/vfc.spice
 .param vdd=3.3
 .param vwork=1.06
 
@@ -24,9 +25,10 @@ XOSD  ib_os ib_os vload vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.
 RREF  vref_src vref 50
 XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
-* amplifier, Rin and Cint as at the top level
+* amplifier, Rin and Cint as at the top level (vfc_rin from design/vfc.spice)
 XA    vamp 0 0 vg oa ib_amp ct cb vfc_amp
-XRIN  x vg 0 rppd w=1u l=1540u b=0
+XRIN vdda tvl 0 x vg tvl 0 0 0 0 0 0 vfc_rin $ Rin at code 64, as at the top level
+VTRL tvl 0 {vddl} $ TRIM6 high, the other bits low
 XCI1  vg vint cap_cmim w=57.7u l=57.7u
 XCI2  vg vint cap_cmim w=57.7u l=57.7u
 XCI3  vg vint cap_cmim w=57.7u l=57.7u

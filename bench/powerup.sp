@@ -39,7 +39,7 @@ RPD  pd_src pd 50
 * ============================================================================
 * Macro and FOUT load
 * ============================================================================
-XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
+XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout vddl 0 0 0 0 0 0 vfc
 XLOAD fout_q fout_qn fout fout_qn vddl vddl 0 sg13g2_dfrbp_1
 CWFOUT fout 0 20f
 

@@ -2,11 +2,14 @@
 * ============================================================================
 * rin_vc.sp  Rin alone from 0.1 to 1.0 V, far end at VG = 0 V
 * ============================================================================
+.include ../design/vfc.spice
 .param vdd=3.3
+VDDA vdda 0 {vdd}
 
 * ---- Rin as at the top level -----------------------------------------------
 VX x 0 0.1
-XRIN x 0 0 rppd w=1u l=1540u b=0
+XRIN vdda tvl 0 x 0 tvl 0 0 0 0 0 0 vfc_rin $ Rin at code 64, as at the top level
+VTRL tvl 0 {vddl} $ TRIM6 high, the other bits low
 
 .control
 dc vx 0.1 1.0 0.1

@@ -19,7 +19,7 @@ RTS1  tsel1_src tsel1 50
 VPDS  pd_src 0 0
 RPD   pd_src pd 50
 
-XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
+XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout vddl 0 0 0 0 0 0 vfc
 CWFOUT fout 0 20f
 
 * ============================================================================

@@ -39,6 +39,9 @@ GROUPS = [
                                         "standby_vref_current", "counter_leakage",
                                         "vddl_loss_current", "wakeup_settle", "pd_vin_current",
                                         "pd_s4_open", "vin_current_unpowered"]),
+    ("Gain trim", ["trim_step", "trim_monotonic", "trim_gate_ron_change", "trim_leakage",
+                   "trim_range_fast", "trim_range_slow", "trim_full_scale", "trim_tempco",
+                   "transfer_mid_code0", "transfer_mid_code127"]),
     ("Test counter", ["counter_bench", "counter_reset", "counter_agreement",
                       "counter_setup_slack", "counter_hold_slack", "counter_routing"]),
 ]
@@ -46,6 +49,9 @@ GROUPS = [
 # What a command bench simulates, where no deck can be read
 COMMAND_SOURCE = {
     "model": "model, parameters from transistors",
+    "trim_chain": "Rin chain by DC, transistors",
+    "trim": "Rin chain by DC and whole circuit, transistors",
+    "tempco": "Rin chain by DC and whole circuit, transistors",
     "counter_tb": "RTL and gates in Icarus",
     "counter_flow": "OpenROAD",
 }

@@ -16,6 +16,7 @@ import vfc_model as model
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
 NOISE_BAND = (1.0, 10e3)
+CODE_LINE = f".param code={model.TRIM_DEFAULT}"
 
 SPICEINIT = """* written by model/model_bench.py for the model's own decks
 osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
@@ -37,7 +38,40 @@ def environment():
 # Run folder
 # -----------------------------------------------------------------------------
 
-def prepare(run_dir, env):
+def code_setting(argument, environ):
+    """The trim code from --code and from signoff's --at code=N.
+
+    For --at code=N, signoff sets $SIGNOFF_CODE and a .param in the header,
+    but the .param of trim_code.inc comes later and wins. The code is
+    therefore taken from the variable and written into trim_code.inc, and a
+    --code that differs fails.
+    """
+    given = environ.get("SIGNOFF_CODE", "")
+    if not given:
+        return model.check_code(model.TRIM_DEFAULT if argument is None else argument)
+    try:
+        number = float(given)
+    except ValueError:
+        raise model.ModelError(f"SIGNOFF_CODE = '{given}' is not a number") from None
+    if not number.is_integer():
+        raise model.ModelError(f"SIGNOFF_CODE = {given} is not a whole code")
+    code = model.check_code(int(number))
+    if argument is not None and argument != code:
+        raise model.ModelError(f"--code {argument} differs from SIGNOFF_CODE = {given}")
+    return code
+
+
+def trim_code(text, code):
+    """trim_code.inc with its code line set to `code`."""
+    model.check_code(code)
+    lines = text.splitlines()
+    if lines.count(CODE_LINE) != 1:
+        raise model.ModelError(f"trim_code.inc does not hold '{CODE_LINE}' once")
+    return "\n".join(f".param code={code}" if line == CODE_LINE else line
+                     for line in lines) + "\n"
+
+
+def prepare(run_dir, env, code):
     """Model files, the leaves from signoff, and the top level without its includes.
 
     The decks take every leaf from $SIGNOFF_NETLIST, which holds the extracted
@@ -49,6 +83,7 @@ def prepare(run_dir, env):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     (run_dir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     (run_dir / "front_end.inc").write_text((DECKS / "front_end.inc").read_text())
+    (run_dir / "trim_code.inc").write_text(trim_code((DECKS / "trim_code.inc").read_text(), code))
     top = [line for line in (ROOT / "design" / "vfc.spice").read_text().splitlines()
            if not line.lower().startswith(".include")]
     (run_dir / "vfc_top.spice").write_text("\n".join(top) + "\n")
@@ -83,11 +118,13 @@ def figure(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--packet-vin", type=float, default=0.5)
+    parser.add_argument("--code", type=int)
     args = parser.parse_args(argv)
 
     env = environment()
+    code = code_setting(args.code, os.environ)
     run_dir = Path(env["SIGNOFF_DIR"])
-    prepare(run_dir, env)
+    prepare(run_dir, env, code)
 
     # the whole circuit runs beside the parameter decks
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -103,13 +140,14 @@ def main(argv=None):
     comp = model.parse_figures(outputs["model_comp"], model.COMP_FIGURES, "model_comp")
     noise = model.parse_figures(outputs["model_noise"], model.NOISE_FIGURES, "model_noise")
     whole = model.parse_figures(outputs["model_fs"], model.FS_FIGURES, "model_fs")
-    par = model.parameters(rin, dc, packet, comp, args.packet_vin)
+    par = model.parameters(rin, dc, packet, comp, args.packet_vin, code)
 
     # KLU gives wrong .noise results, so the noise deck must have run on Sparse
     if "Using SPARSE" not in outputs["model_noise"] or "Using KLU" in outputs["model_noise"]:
         raise model.ModelError("model_noise did not run on the Sparse solver")
 
-    # Rin must make its thermal noise in .noise
+    # Rin must make its thermal noise in .noise. The deck reads it at 10 kHz
+    # with no DC current through the chain, so rhigh adds no flicker.
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
     rin_thermal_nv = 1e9 * model.thermal_density(model.rin_at(par, 0.5), kelvin)
     if not 0.95 < noise["rin_alone_nv"] / rin_thermal_nv < 1.2:
@@ -149,6 +187,7 @@ def main(argv=None):
     figure("vg_open_fs_model_mv", 1e3 * model.vg_open(par, 1.0))
     figure("vg_open_fs_mv", whole["vg_open_fs_mv"])
 
+    figure("trim_code", par.trim_code)
     figure("rin_kohm", model.rin_at(par, 0.5) / 1e3)
     figure("rin_change_ppm", 1e6 * (par.rin_ohms[-1] / par.rin_ohms[0] - 1.0))
     figure("gain_db", 20.0 * math.log10(par.gain))

@@ -17,6 +17,7 @@ from vfcmeasure import best_fit_worst  # noqa: E402
 BOLTZMANN = 1.380649e-23
 VINT_WORK = 1.06
 VREF = 1.0
+TRIM_DEFAULT = 64
 LEVELS = [round(0.1 * step, 1) for step in range(1, 11)]
 
 
@@ -102,6 +103,7 @@ class Parameters:
     comp_delay: float    # comparator delay at 10 mV overdrive, s
     vref: float = VREF   # design value, the reference pin
     vref_source: float = 50.0  # design value, the source resistance at VREF, ohm
+    trim_code: int = TRIM_DEFAULT  # the code at which every deck with Rin ran
 
 
 def rin_at(par, volts):
@@ -231,13 +233,23 @@ FS_FIGURES = ["f_fs_mhz", "vg_open_fs_mv", "vg_mean_fs_mv"]
 RIN_SPREAD = 1e-3
 
 
-def parameters(rin, dc, packet, comp, packet_vin=0.5):
-    """Parameters from the figures of model_rin, model_dc, model_packet and model_comp."""
+def check_code(code):
+    """The trim code, an integer from 0 to 127."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 127:
+        raise ModelError(f"trim code {code!r} is not an integer from 0 to 127")
+    return code
+
+
+def parameters(rin, dc, packet, comp, packet_vin=0.5, code=TRIM_DEFAULT):
+    """Parameters from the figures of model_rin, model_dc, model_packet and model_comp.
+
+    Rin is the chain at `code`, as are the front end and the whole circuit.
+    """
     volts = tuple(0.1 * index for index in range(1, 11))
     ohms = tuple(rin[f"rin_ohm_{index}"] for index in range(1, 11))
     if min(ohms) <= 0:
         raise ModelError("Rin is not positive")
-    # rppd moves by ppm over the range: a larger spread is a point that did not converge
+    # the chain moves by tens of ppm at most: a larger spread is a point that did not converge
     if max(ohms) / min(ohms) - 1.0 > RIN_SPREAD:
         raise ModelError(f"Rin spreads from {min(ohms):.6g} to {max(ohms):.6g} ohm over the sweep")
     leak = dc["leak_pa"] * 1e-12
@@ -260,6 +272,7 @@ def parameters(rin, dc, packet, comp, packet_vin=0.5):
         packet_vplate=packet["vplate_v"],
         leak=leak,
         comp_delay=comp["tpd_ns"] * 1e-9,
+        trim_code=check_code(code),
     )
 
 

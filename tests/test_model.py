@@ -254,3 +254,90 @@ def test_model_bench_failed_deck_fails(tmp_path, monkeypatch):
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     with pytest.raises(model.ModelError, match="broken: ngspice exited with 1"):
         model_bench.run_deck("broken", tmp_path, env)
+
+
+# ---- trim code ---------------------------------------------------------------
+
+def test_parameters_carry_the_trim_code():
+    assert model.parameters(*bench_figures()).trim_code == 64
+    assert model.parameters(*bench_figures(), code=70).trim_code == 70
+
+
+@pytest.mark.parametrize("code", [-1, 128, 64.0, True, "64"])
+def test_parameters_refuse_a_code_outside_seven_bits(code):
+    with pytest.raises(model.ModelError, match="trim code"):
+        model.parameters(*bench_figures(), code=code)
+
+
+def test_code_setting_takes_the_option_or_signoff():
+    import model_bench
+    assert model_bench.code_setting(None, {}) == 64
+    assert model_bench.code_setting(70, {}) == 70
+    assert model_bench.code_setting(None, {"SIGNOFF_CODE": "70.0"}) == 70
+    assert model_bench.code_setting(70, {"SIGNOFF_CODE": "70.0"}) == 70
+    assert model_bench.code_setting(None, {"SIGNOFF_CODE": ""}) == 64
+
+
+@pytest.mark.parametrize("argument, given", [(70, "71"), (71, "70"), (64, "0")])
+def test_code_setting_refuses_a_disagreement(argument, given):
+    import model_bench
+    with pytest.raises(model.ModelError, match="differs"):
+        model_bench.code_setting(argument, {"SIGNOFF_CODE": given})
+
+
+@pytest.mark.parametrize("given", ["7x", "70.5", "128", "-1", "nan"])
+def test_code_setting_refuses_a_garbled_code(given):
+    import model_bench
+    with pytest.raises(model.ModelError):
+        model_bench.code_setting(None, {"SIGNOFF_CODE": given})
+
+
+def test_trim_code_rewrites_the_code_line_only():
+    import model_bench
+    text = (ROOT / "bench" / "model" / "trim_code.inc").read_text()
+    written = model_bench.trim_code(text, 70).splitlines()
+    assert ".param code=70" in written and ".param code=64" not in written
+    assert len(written) == len(text.splitlines())
+    assert model_bench.trim_code(text, 64).splitlines() == text.splitlines()
+
+
+def test_trim_code_refuses_a_missing_or_doubled_line():
+    import model_bench
+    text = (ROOT / "bench" / "model" / "trim_code.inc").read_text()
+    with pytest.raises(model.ModelError, match="once"):
+        model_bench.trim_code(text.replace(".param code=64", ".param code=65"), 70)
+    with pytest.raises(model.ModelError, match="once"):
+        model_bench.trim_code(text + ".param code=64\n", 70)
+    with pytest.raises(model.ModelError, match="trim code"):
+        model_bench.trim_code(text, 128)
+
+
+TRIM_DECK = """* trim word of trim_code.inc
+.include trim_code.inc
+VDDL vddl 0 1.2
+XTW vddl t6 t5 t4 t3 t2 t1 t0 trim_word
+{loads}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("code", [0, 1, 37, 64, 90, 127])
+def test_trim_word_drives_each_bit_from_the_code(tmp_path, code):
+    import subprocess
+    import model_bench
+    text = (ROOT / "bench" / "model" / "trim_code.inc").read_text()
+    (tmp_path / "trim_code.inc").write_text(model_bench.trim_code(text, code))
+    loads = "\n".join(f"R{bit} t{bit} 0 1k" for bit in range(7))
+    prints = "\n".join(f'echo "bit{bit} = $&v(t{bit})"' for bit in range(7))
+    (tmp_path / "trim.sp").write_text(TRIM_DECK.format(loads=loads, prints=prints))
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = [f"bit{bit}" for bit in range(7)]
+    volts = model.parse_figures(result.stdout, names, "trim.sp")
+    for bit in range(7):
+        assert volts[f"bit{bit}"] == pytest.approx(1.2 * ((code >> bit) & 1), abs=1e-9)

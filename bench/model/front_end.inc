@@ -4,6 +4,8 @@
 * Bias, switches, amplifier, Rin and Cint as at the top level, with the
 * comparator on VINT. The phases come in as ports, so that a bench can hold
 * them for PH1 or drive them from the one-shot.
+.include vfc_top.spice
+.include trim_code.inc
 .subckt front_end vdda vref vin vg vint x ct cb ph1 ph2 ph3 ib_os
 
 * ---- bias ------------------------------------------------------------------
@@ -14,7 +16,9 @@ XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
 * ---- integrator ------------------------------------------------------------
 XA    vdda 0 0 vg vint ib_amp ct cb vfc_amp
-XRIN  x vg 0 rppd w=1u l=1540u b=0
+XRIN  vdda vddl 0 x vg t6 t5 t4 t3 t2 t1 t0 vfc_rin $ Rin at the trim code
+VTRL  vddl 0 {vddl}
+XTW   vddl t6 t5 t4 t3 t2 t1 t0 trim_word
 XCI1  vg vint cap_cmim w=57.7u l=57.7u
 XCI2  vg vint cap_cmim w=57.7u l=57.7u
 XCI3  vg vint cap_cmim w=57.7u l=57.7u

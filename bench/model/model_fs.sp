@@ -3,6 +3,7 @@
 * model_fs.sp   full-scale frequency of the macro at VIN = 1.0 V
 * ============================================================================
 .include vfc_top.spice
+.include trim_code.inc
 
 * ---- supplies and reference ------------------------------------------------
 VDDA  vdda 0 pwl(0 0 50n {vdd})
@@ -20,8 +21,9 @@ RTS1  tsel1_src tsel1 50
 VPDS  pd_src 0 0
 RPD   pd_src pd 50
 
-* ---- macro and FOUT load: the counter's toggle flip-flop -------------------
-XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout vfc
+* ---- macro at the trim code, FOUT load: the counter's toggle flip-flop -----
+XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout trim6 trim5 trim4 trim3 trim2 trim1 trim0 vfc
+XTW   vddl trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_word
 XLOAD fout_q fout_qn fout fout_qn vddl vddl 0 sg13g2_dfrbp_1
 CWFO  fout 0 20f
 

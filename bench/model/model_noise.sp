@@ -26,8 +26,12 @@ RSRC  xa vin 50
 .nodeset v(vint)=1.06 v(sv)=0 v(vg)=0
 
 * ---- Rin alone against 4kTR ------------------------------------------------
+* The chain carries no DC current into RLN, so it shows its thermal noise
+* alone: the flicker of its rhigh needs current (bench/chain_check.sp).
 VRN   rn 0 dc 0.5 ac 1
-XRN   rn rno 0 rppd w=1u l=1540u b=0
+XRN   vdda vddln 0 rn rno tn6 tn5 tn4 tn3 tn2 tn1 tn0 vfc_rin
+VDDLN vddln 0 {vddl}
+XTWN  vddln tn6 tn5 tn4 tn3 tn2 tn1 tn0 trim_word
 RLN   rno 0 1e12
 
 * KLU gives wrong .noise results, so the sparse solver is set here.
@@ -37,10 +41,14 @@ RLN   rno 0 1e12
 set num_threads=1
 set numdgt=9
 
-* Rin alone: spot noise from 1 to 10 kHz
-noise v(rno) vrn dec 1 1k 10k 1
-let rin_nv = onoise_total/sqrt(9e3)*1e9
-echo "rin_alone_nv = $&rin_nv"
+* Rin alone: spot noise at 10 kHz
+noise v(rno) vrn dec 10 1k 10k 1
+setplot previous
+let last = length(frequency) - 1
+if abs(frequency[last]/10e3 - 1) < 1e-6
+  let rin_nv = onoise_spectrum[last]*1e9
+  echo "rin_alone_nv = $&rin_nv"
+end
 
 * front end: band of 1 Hz to 10 kHz, with each device's share at VINT
 noise v(vint) vac dec 20 1 10k 1
