@@ -72,6 +72,20 @@ bench: build
 nl-tight: build
 	signoff sim $(CONFIG) nl --corner typ -D nl_deck=nl_tight --out build/sim/nl_tight
 
+# nl at trim codes 0 and 127 at the three corners, one run each (about half
+# an hour of CPU a run); the datasheet records the figures. Code 127 holds
+# each level longer, because its full scale falls to 0.65 MHz at slow_cold.
+NL_CODES_CORNERS ?= typ slow_cold fast_hot
+.PHONY: nl-codes
+nl-codes: build
+	for corner in $(NL_CODES_CORNERS); do \
+	  signoff sim $(CONFIG) nl --corner $$corner --at code=0 \
+	    --out build/sim/nl_code0_$$corner || exit 1; \
+	  signoff sim $(CONFIG) nl --corner $$corner --at code=127 \
+	    -D nl_deck=nl_low -D nl_windows=nl_low_windows \
+	    --out build/sim/nl_code127_$$corner || exit 1; \
+	done
+
 # terms of the transfer bow at the three corners, on the schematic (doc/notes/62)
 .PHONY: residual
 residual: build
@@ -96,6 +110,24 @@ stuck:
 	printf '[[bench]]\nname = "stuck_dump"\ndeck = "bench/stuck_dump.sp"\n' >> $(STUCK_CONFIG)
 	signoff sim $(STUCK_CONFIG) stuck --corner typ --out build/sim/stuck
 	signoff sim $(STUCK_CONFIG) stuck_dump --corner typ --out build/sim/stuck_dump
+
+# rhigh, rppd and Rin's chain at code 64 at the three corners, on the
+# schematic: tempco over -40 to 85 C, voltage coefficient and noise at
+# full-scale current. A DC operating point that fell back to a transient one
+# fails the target, because signoff sim does not print that note.
+CHAIN_CORNERS := typ slow_cold fast_hot
+CHAIN_OUT     ?= build/sim/chain_check
+
+.PHONY: chain-check
+chain-check:
+	for corner in $(CHAIN_CORNERS); do \
+	  signoff sim $(CONFIG) chain_check --corner $$corner --out $(CHAIN_OUT)/$$corner || exit 1; \
+	  log=$(CHAIN_OUT)/$$corner/spec/chain_check/$$corner/run.log; \
+	  test -s $$log || { echo "chain_check $$corner: no $$log"; exit 1; }; \
+	  if grep -q "Transient op started" $$log; then \
+	    echo "chain_check $$corner: an operating point fell back to a transient one"; exit 1; \
+	  fi; \
+	done
 
 # whole-circuit test-mode words against the counter bench, at typ
 .PHONY: counter-agree vref-source loop-plot
@@ -123,6 +155,18 @@ model: layout
 model-plot: model
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/plot_noise.py $(MODEL_RUN)/noise_gate.csv doc/plots/noise_gate.png
+
+# full scale from the trim bench's short deck (f64_mhz) against the 20 us fs
+# deck (f_fs_mhz) at the three corners, one corner at a time
+TRIM_COMPARE := build/sim/trim_compare
+
+.PHONY: trim-compare
+trim-compare: build
+	for corner in typ slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) fs trim --corner $$corner --out $(TRIM_COMPARE)/$$corner || exit 1; \
+	  grep -H '^f_fs_mhz =\|^f64_mhz =' $(TRIM_COMPARE)/$$corner/spec/fs/$$corner/run.log \
+	    $(TRIM_COMPARE)/$$corner/spec/trim/$$corner/command.log || exit 1; \
+	done
 
 # ---- test counter ----------------------------------------------------------
 # testbenches in Icarus, and the stock OpenROAD flow at the slow and fast

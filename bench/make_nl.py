@@ -2,12 +2,14 @@
 # ============================================================================
 # make_nl.py   writes the nonlinearity deck and its windows
 # ============================================================================
-"""Write bench/nl.sp, bench/nl_tight.sp and bench/nl_windows.csv from one input schedule.
+"""Write bench/nl.sp, bench/nl_tight.sp, bench/nl_low.sp and their windows.
 
 Each level is held for enough periods that at least three whole periods
 remain after the measurement skips the first edge, at the lowest full-scale
 frequency the specification allows. nl_tight.sp is the same run with reltol
 and the maximum step ten times tighter, to bound the simulator's share.
+nl_low.sp holds each level longer, for trim codes whose full scale falls
+below that frequency (code 127 at slow_cold reads 0.65 MHz).
 """
 
 import sys
@@ -15,6 +17,7 @@ from pathlib import Path
 
 LEVELS = [round(0.1 * step, 1) for step in range(1, 11)]
 F_FS_LOW = 0.75e6
+F_FS_TRIMMED_LOW = 0.6e6
 PERIODS_HELD = 5.5
 EDGE = 5e-9
 LEAD = 0.2e-6
@@ -22,10 +25,10 @@ LEAD = 0.2e-6
 HERE = Path(__file__).resolve().parent
 
 
-def schedule():
+def schedule(f_low=F_FS_LOW):
     rows, start = [], 0.0
     for vin in LEVELS:
-        hold = PERIODS_HELD / (F_FS_LOW * vin)
+        hold = PERIODS_HELD / (f_low * vin)
         rows.append((vin, start, start + hold))
         start += hold
     return rows
@@ -42,6 +45,8 @@ NORMAL = {"name": "nl.sp", "title": "best-fit nonlinearity over 10 input levels"
           "options": "", "maxstep": "2n"}
 TIGHT = {"name": "nl_tight.sp", "title": "nl with reltol and maximum step ten times tighter",
          "options": ".option reltol=1e-5\n", "maxstep": "0.2n"}
+LOW = {"name": "nl_low.sp", "title": "nl with each level held for a full scale of 0.6 MHz",
+       "options": "", "maxstep": "2n"}
 
 
 def deck(rows, variant):
@@ -92,3 +97,6 @@ if __name__ == "__main__":
     for variant in (NORMAL, TIGHT):
         (out / variant["name"]).write_text(deck(rows, variant))
     (out / "nl_windows.csv").write_text(windows(rows))
+    low_rows = schedule(F_FS_TRIMMED_LOW)
+    (out / LOW["name"]).write_text(deck(low_rows, LOW))
+    (out / "nl_low_windows.csv").write_text(windows(low_rows))

@@ -1,16 +1,7 @@
 * trim_dc  Rin chain by DC at every trim code
 * ============================================================================
-* trim_dc.sp   Rin's chain (fixed part and trim network) from X to VG at
-*              every code 0 to 127, by DC operating points
+* trim_dc.sp   Rin chain by DC at every trim code
 * ============================================================================
-* For each code it prints, at VIN = 0.05, 0.525 and 1.0 V across the chain
-* (VG held at 0 V as the integrator holds it):
-*   r<level>_<code>     the chain's resistance, V(X) / I(X), ohm
-*   ron<level>_<code>   the sum of V/I over the closed bypass gates, ohm
-*   leak_<code>         I(X) - I(VG) at 1.0 V: what the chain loses to or
-*                       gains from its wells and substrate, A
-* with level 1, 2, 3 for 0.05, 0.525 and 1.0 V. The trim bench
-* (bench/trim_bench.py) reads the table.
 .include ../design/vfc.spice
 .param vdd=3.3
 .param vddl=1.2
@@ -79,21 +70,30 @@ while c < 128
   let g5 = (1 - b5)*(v(xr.xtrim.n6) - v(xr.xtrim.n5))
   let g6 = (1 - b6)*(v(xr.a) - v(xr.xtrim.n6))
   let ron = (g0 + g1 + g2 + g3 + g4 + g5 + g6)/ix
+  * what the chain loses to its wells and substrate
   let leak = ix - i(vvg)
+  * levels 1 to 3: 0.05, 0.525 and 1.0 V across the chain
   let rk = r[0]
   let gk = ron[0]
-  echo "r1_$code = $&rk"
-  echo "ron1_$code = $&gk"
+  let r1_$code = rk
+  print r1_$code
+  let ron1_$code = gk
+  print ron1_$code
   let rk = r[1]
   let gk = ron[1]
-  echo "r2_$code = $&rk"
-  echo "ron2_$code = $&gk"
+  let r2_$code = rk
+  print r2_$code
+  let ron2_$code = gk
+  print ron2_$code
   let rk = r[2]
   let gk = ron[2]
-  echo "r3_$code = $&rk"
-  echo "ron3_$code = $&gk"
+  let r3_$code = rk
+  print r3_$code
+  let ron3_$code = gk
+  print ron3_$code
   let lk = leak[2]
-  echo "leak_$code = $&lk"
+  let leak_$code = lk
+  print leak_$code
   let c = c + 1
   set code = "$&c"
   destroy all

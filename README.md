@@ -9,7 +9,7 @@ port. The analog part runs on sg13_hv devices from VDDA (3.0 to 3.6 V), the outp
 stage and the test counter on VDDL (1.08 to 1.32 V), over -40 to 85 C. VREF
 (1.000 V) and the test clock come from the bench.
 
-VIN drives a current through Rin (400 kohm rppd) into the virtual ground VG of an
+VIN drives a current through Rin (396 kohm at the default trim code) into the virtual ground VG of an
 integrator with Cint (four 5 pF cap_cmim). VINT ramps down until the comparator trips
 against VREF. The one-shot then dumps a packet of Cref x VREF (2.5 pF) into VG, which
 lifts VINT back above the threshold. Charge balance sets
@@ -18,7 +18,7 @@ f = VIN / (Rin x Cref x VREF), so comparator delay and T_os do not enter f.
 ```
            TSEL[1:0]
                |
- VIN ---[vfc_switch input mux]--X--Rin 400k--+-- VG         Cint 4 x 5 pF
+ VIN ---[vfc_switch input mux]--X--Rin, vfc_trim--+-- VG    Cint 4 x 5 pF
  VREF --+                                   |  +-----------||-----------+
         |                                   +--|- vfc_amp              |
         |   Cref 2.5 pF (in vfc_amp)           |+ (VSS)  Cc, Rz   VINT -+--> vfc_comp -- CMP
@@ -54,7 +54,8 @@ also drawn (datasheet, section 13).
 | vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF, fail-safe wells for the VIN gate and the reference tie |
 | vfc_ls | HV inverter on VDDL followed by a thin-oxide inverter |
 | vfc_lsup | power-down shifter from VDDL up to VDDA, ratioed, asserting power-down when VDDL is missing |
-| vfc | the leaves, Rin, Cint and wire loads |
+| vfc_trim | seven binary segments of Rin with NMOS bypass gates, seven cross-coupled TRIM up-shifters |
+| vfc | the leaves, Rin's fixed part, Cint and wire loads |
 | vfc_counter | rtl/vfc_counter.sv, the test counter on sg13g2_stdcell |
 
 The macro has the pins in the next table.
@@ -64,11 +65,12 @@ The macro has the pins in the next table.
 | VDDA | 3.0 to 3.6 V | analog supply |
 | VSS | 0 V | ground and substrate |
 | VDDL | 1.08 to 1.32 V | output stage and power-down input supply |
-| VIN | 0 to 1.0 V | input, 400 kohm to VG; up to 1.2 V keeps FOUT running |
+| VIN | 0 to 1.0 V | input, 396 kohm to VG at code 64; up to 1.2 V keeps FOUT running |
 | VREF | 1.000 V | packet reference and comparator threshold |
 | TSEL[1:0] | VDDA CMOS | 00 VIN, 01 input tied to VSS, 10 input tied to VREF, 11 as 01 |
 | PD | VDDL CMOS | high: power-down, every analog current off, input tied to VSS, FOUT low; a missing VDDL also powers down |
 | FOUT | VDDL CMOS | one pulse per packet, high for T_os |
+| TRIM[6:0] | VDDL CMOS, static | gain trim code; 64 is the untrimmed part, and a higher code gives a lower full scale |
 
 PD high powers the macro down. vfc_bias clamps every mirror off, the input is
 tied to VSS whatever TSEL is, the one-shot's divider is opened and the loop is
@@ -77,6 +79,16 @@ missing VDDL also powers the macro down. The PMOS of the VIN gate and of the
 reference tie sit in wells switched to the higher of their pin and VDDA, so an
 input that is driven before VDDA rises draws below 0.5 nA at 1.0 V, and at most
 46 nA while VDDA ramps past it (datasheet, sections 15 and 16).
+
+TRIM[6:0] sets the gain. Rin is a chain of rppd with an rhigh share of 6.2% of
+the resistance in every part, which cancels the drift that rppd alone gave
+(-152 ppm/K at typ). Its fixed part sits at X, and seven binary segments of
+1.703 kohm units sit at VG, each bypassed by an NMOS gate that an up-shifter
+drives from TRIMk. TRIMk high puts segment k into the chain, so Rin rises by
+one unit a code, from 286.7 kohm at code 0 through 395.7 kohm at code 64 to
+503.0 kohm at code 127 (typ, by DC). A part that reads from 0.82 to 1.27 MHz at
+code 64 can therefore be brought to 1.000 MHz. The datasheet (section 16) gives
+the tester's procedure.
 
 ## 2. Results
 
