@@ -27,15 +27,17 @@ CSFRM sfrm 0 10f
 
 * The counter's transistors make each time step about 25 times dearer, so the
 * run is kept short. IDDA repeats to 1e-4 from the first FOUT period on
-* (doc/notes/36), and is averaged over two whole FOUT periods from the first
-* after 0.4 us. IDDL is averaged over one whole counter window of 16 CLK
-* cycles, from the CLK rise at 1.02 us, well after the reset at 0.3 us.
+* (doc/notes/36), and is averaged over one whole FOUT period from the second
+* FOUT rise. The first rise comes early, because the supply ramp lifts the
+* trim gates' charge onto VG. IDDL is averaged over one whole counter window
+* of 16 CLK cycles, from the CLK rise at 1.02 us, well after the reset at
+* 0.3 us.
 .control
 save i(vdda) i(vddl) v(fout)
 tran 0.5n 2.9u 0 2n uic
 
-meas tran ta when v(fout)=0.6 rise=1 td=0.4u
-meas tran tb when v(fout)=0.6 rise=3 td=0.4u
+meas tran ta when v(fout)=0.6 rise=2
+meas tran tb when v(fout)=0.6 rise=3
 meas tran idda avg i(vdda) from=$&ta to=$&tb
 meas tran iddl avg i(vddl) from=1.02u to=2.62u
 let idda_ua = -idda*1e6

@@ -12,7 +12,8 @@ serial port. The analog part runs on sg13_hv devices from VDDA (3.0 to 3.6 V),
 the output stage and the test counter from VDDL (1.08 to 1.32 V), over -40 to
 85 C. VREF (1.000 V) and the test clock come from the tester or the system.
 
-VIN drives a current through Rin (400 kohm rppd) into the virtual ground VG of an
+VIN drives a current through Rin (395.7 kohm at the default trim code, section 16)
+into the virtual ground VG of an
 integrator with Cint (four 5 pF cap_cmim). VINT ramps down until the comparator
 trips against VREF. The one-shot then dumps a packet of Cref x VREF (Cref
 2.5 pF) into VG, which lifts VINT back above the threshold. Charge balance sets
@@ -28,7 +29,7 @@ and the packet's length do not enter f.
 
               TSEL[1:0]
                   |
-    VIN ---[vfc_switch input mux]--X--Rin 400k--+-- VG         Cint 4 x 5 pF
+    VIN ---[vfc_switch input mux]--X--Rin, vfc_trim--+-- VG    Cint 4 x 5 pF
     VREF --+                                   |  +-----------||-----------+
            |                                   +--|- vfc_amp              |
            |   Cref 2.5 pF (in vfc_amp)           |+ (VSS)  Cc, Rz   VINT -+--> vfc_comp -- CMP
@@ -71,6 +72,9 @@ vfc_amp is also drawn (section 13).
    * - vfc_lsup
      - power-down shifter from VDDL up to VDDA, ratioed so that a missing
        VDDL asserts power-down (section 15)
+   * - vfc_trim
+     - Rin's seven binary trim segments with their NMOS bypass gates, and
+       seven cross-coupled TRIM up-shifters (section 16)
    * - vfc_counter
      - test counter in SystemVerilog on sg13g2_stdcell (section 12)
 
@@ -97,7 +101,7 @@ The macro ``vfc`` has the pins in the next table.
      - output stage and PD input supply
    * - VIN
      - 0 to 1.0 V
-     - input, 400 kohm to VG; up to 1.2 V keeps FOUT running
+     - input, 395.7 kohm to VG at code 64; up to 1.2 V keeps FOUT running
    * - VREF
      - 1.000 V
      - packet reference and comparator threshold
@@ -111,6 +115,10 @@ The macro ``vfc`` has the pins in the next table.
    * - FOUT
      - VDDL CMOS
      - one pulse per packet, high for T_os (240 to 400 ns)
+   * - TRIM[6:0]
+     - VDDL CMOS, static
+     - gain trim code (section 16); 64 is the untrimmed part, and a higher
+       code gives a lower full scale
 
 The test counter ``vfc_counter`` is a separate block on VDDL with the pins in the
 next table.
@@ -333,6 +341,12 @@ lone Rin gives its thermal noise 4kTR within -5 and +20% (at typ it gave
 80.99 nV/rtHz against 80.99 nV/rtHz of 4kTR), that the solver is Sparse (KLU
 breaks .noise), that every device term is finite and not negative, and that
 the VIN gate's term lies above zero and below that of 200 ohm.
+The front end runs Rin at almost no current, so the Rin term is thermal
+noise only. At its full-scale current of 2.5 uA the chain's rhigh adds
+flicker noise, and ``make chain-check`` puts the chain at 1.029, 1.070 and
+1.012 times an rppd of the same resistance from 1 Hz to 10 kHz (typ,
+slow_cold, fast_hot, schematic), 2.0, 2.9 and 1.3 uV rms that the estimate
+leaves out (doc/notes/131).
 The next table gives the estimate and its terms from the model bench of the
 same sign-off (extracted vfc_amp). The model integrates the spectrum between
 its points as a power law. ngspice's own integral over the same band reads
@@ -711,7 +725,12 @@ While PD is high, FOUT is low and the test counter counts nothing. The counter
 keeps its supply and its state, so a tester that wakes the macro must discard
 two words, as after any change of TSEL or WSEL (section 12).
 
-16. Absolute maximum ratings
+16. Gain trim
+=============
+
+TRIM_SECTION_BODY
+
+17. Absolute maximum ratings
 ============================
 
 The next table gives the limits beyond which the macro may draw input current
@@ -745,14 +764,15 @@ which sets the VDDA - 0.3 V limit. The converted range ends at 1.2 V, far below
 it. The VREF figures cover the switches only. The comparator's input is a gate,
 and the one-shot's divider was not swept with VDDA at 0 V.
 
-17. Not yet done
+18. Not yet done
 ================
 
 Every row of the specification is built and runs in CI. The following is not
 done or not run.
 
-- Only vfc_amp is drawn. The other blocks, vfc_lsup among them, Rin, Cint and
-  the macro's top level are schematics with estimated wire loads, and signoff
+- Only vfc_amp is drawn. The other blocks, vfc_lsup and vfc_trim among them,
+  Rin's fixed part, Cint and the macro's top level are schematics with
+  estimated wire loads, and signoff
   labels every row of signoff/vfc.toml "schematic" although vfc_amp is
   extracted in those runs.
 - The test counter is routed on its own (section 12) and is not placed in the
@@ -763,8 +783,14 @@ done or not run.
 - The whole-circuit agreement of the counter was run at typ only. Edges at
   every phase of the window were run on the counter alone.
 - Whether a VREF source above 50 ohm bends the transfer curve was not run.
-- The macro has no offset or gain trim. The seven-bit gain trim with a
-  tempco-compensated Rin is not built yet.
+- The macro has no offset trim. The gain trim's segments were run at the
+  corners only, without mismatch, and the trim range was not run at the
+  crossings.
+- The chain's drift still spreads with the resistor corners (section 16), so
+  a part trimmed at one temperature keeps up to 23 ppm/K (trim_tempco).
+- At the start of every whole-circuit run the supply ramp lifts the trim
+  gates' charge onto VG before the amplifier is biased, which gives an early
+  first packet. The benches read their periods after it.
 - About 60% of the one-shot's timing capacitor is PMOS gate oxide against
   VDDA, so a step on VDDA during a packet moves the end of the dump. No bench
   covers a supply step, and the whole-circuit fixture ramps its supplies over

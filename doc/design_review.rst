@@ -11,10 +11,12 @@ its netlists, benches, packet waveforms and residual plot. R17 and R18 were
 found by the mismatch runs and by a planted fault that followed that review,
 and R19 by the reference-source run made for the datasheet. R20 to R24 come
 from the review of the plan for the power-down input, the gain trim and the
-drawn macro. R22 and R23 concern power-down and are built. R20, R21 and R24
-concern the gain trim, which is not built yet, and are not in the table.
+drawn macro. R22 and R23 concern power-down, and R20, R21 and R24 the gain
+trim. All five are built.
 R25 to R30 come from a review of the signed-off macro's netlists, benches and
-sign-off, with a few short decks run beside them. The table gives each failing case, its severity,
+sign-off, with a few short decks run beside them. R37 comes from a third
+review, of power-down as built and of the plan for drawing, and concerns the
+trim range. The table gives each failing case, its severity,
 the fix and the row or run that covers it. Rows are those of
 ``signoff/vfc.toml`` and its included limits.
 
@@ -182,6 +184,26 @@ the fix and the row or run that covers it. Rows are those of
      - None in the circuit. The datasheet asks for a buffered VREF source
        below 250 ohm, the same in calibration and use (doc/notes/90).
      - ``make vref-source`` (bench/vref_source.sp at typ)
+   * - R20
+     - serious
+     - Six binary segments cannot cover 0.82 to 1.27 MHz with a 0.8% step.
+       The range needs R(63)/R(0) of 1.55, so the step at code 0 is at least
+       0.87%, and rounding at slow_cold can leave 0.51% against the 0.5% of
+       the trimmed row.
+     - Seven bits, TRIM[6:0], default 64. The unit is 0.594% of R(0), and
+       each segment holds one gate's on-resistance, so Rin rises by one unit
+       a code (doc/notes/130).
+     - trim_step, trim_monotonic and trim_full_scale at every corner; the
+       planted fault trim_segment_short
+   * - R21
+     - serious
+     - With rhigh only in the fixed part, its share of Rin moves with the
+       code: 9.4% at the code that slow_cold picks and 4.6% at fast_hot,
+       which gives a box tempco of 70 and 51 ppm/K.
+     - Every part of the chain, each segment included, carries rhigh at
+       6.2% of its resistance. The tempco bench runs at the code that the
+       trim picks.
+     - trim_tempco at every corner; ``make chain-check``
    * - R22
      - serious
      - VDDL collapses while the macro converts. A cross-coupled PD shifter
@@ -204,6 +226,15 @@ the fix and the row or run that covers it. Rows are those of
        counter's leakage has its own row. The divider is opened at its foot
        in power-down, and VREF's current has a row.
      - standby bench at every corner
+   * - R24
+     - margin
+     - The nl deck takes about half an hour of CPU a run and sets CI's
+       critical path. Two more codes at three corners would add about an
+       hour.
+     - nl at codes 0 and 127 is a make target with recorded results. CI runs
+       the transfer bench at both codes and the gates' Ron change by DC.
+     - transfer_mid_code0, transfer_mid_code127 and trim_gate_ron_change;
+       ``make nl-codes``
    * - R25
      - serious
      - comp_tb, comp_mc, oneshot_tb and oneshot_mc fed IB from an ideal
@@ -269,6 +300,15 @@ the fix and the row or run that covers it. Rows are those of
        again (doc/notes/101). Both keep 5% margin at every corner and
        crossing.
      - ``make crossings``; os_pulse, os_fmax and packet_tos rows
+   * - R37
+     - serious
+     - Code 64 is not the geometric centre of a linear chain. With
+       R(127)/R(0) = 1.55 a fast part of 1.27 MHz at code 64 still reads
+       about 1.05 MHz at code 127.
+     - R(127)/R(0) is 1.754 and R(127)/R(64) 1.271, with a unit of 0.594%
+       of R(0).
+     - trim_range_fast and trim_range_slow at every corner; the crossings
+       are not run yet (signoff/pending)
 
 Runs
 ====

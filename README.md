@@ -78,7 +78,7 @@ held idle with FOUT low. vfc_lsup, which shifts PD up to VDDA, is ratioed, so a
 missing VDDL also powers the macro down. The PMOS of the VIN gate and of the
 reference tie sit in wells switched to the higher of their pin and VDDA, so an
 input that is driven before VDDA rises draws below 0.5 nA at 1.0 V, and at most
-46 nA while VDDA ramps past it (datasheet, sections 15 and 16).
+46 nA while VDDA ramps past it (datasheet, sections 15 and 17).
 
 TRIM[6:0] sets the gain. Rin is a chain of rppd with an rhigh share of 6.2% of
 the resistance in every part, which cancels the drift that rppd alone gave
@@ -222,6 +222,9 @@ The next table lists the single benches and the runs that CI does not make.
 | `make vref-source` | full scale against VREF's source resistance at typ |
 | `make loop-plot` | amp_ac at typ, then doc/plots/loop_gain.png |
 | `make nl-tight` | nl at typ with reltol and the maximum step ten times tighter |
+| `make nl-codes` | nl at trim codes 0 and 127 at the three corners (about half an hour of CPU a run) |
+| `make chain-check` | Rin's chain and its two resistor materials alone: tempco, voltage coefficient, noise, at the three corners |
+| `make trim-compare` | the short full-scale deck of the trim benches against fs at the three corners |
 | `make crossings` | each block's shortest bench and fs at the four crossings, table in build/crossings/table.md |
 | `make residual` | the terms of the transfer bow at the three corners |
 | `make stuck` | the loop restarted from the states where loose-tolerance runs stopped |
