@@ -6,10 +6,10 @@
 * ============================================================================
 * Supplies, reference and input
 * ============================================================================
-* VDDL falls to 0 V over 100 ns from 2.5 us. PD stays at 0 V, as the output
+* VDDL falls to 0 V over 100 ns from 3.5 us. PD stays at 0 V, as the output
 * of a host whose own supply went with VDDL.
 VDDA  vdda 0 pwl(0 0 50n {vdd})
-VDDL  vddl 0 pwl(0 0 50n {vddl} 2.5u {vddl} 2.6u 0)
+VDDL  vddl 0 pwl(0 0 50n {vddl} 3.5u {vddl} 3.6u 0)
 VREFS vref_src 0 pwl(0 0 50n 1.0)
 RREF  vref_src vref 50
 VINS  vin_src 0 1.0
@@ -34,11 +34,11 @@ CWFOUT fout 0 20f
 
 .control
 save i(vdda) v(vdda) v(vddl) v(fout) v(xdut.pdh) v(xdut.pdb) v(xdut.vint) v(xdut.ph1)
-tran 0.5n 6.6u 0 2n uic
+tran 0.5n 7.6u 0 2n uic
 
 * converting before the collapse. The trim gates' charge, which the supply
 * ramp lifts onto VG, gives an early first packet, so the period is read
-* from 1 us.
+* from 1 us, which takes until 2.8 us at slow_cold.
 meas tran ta when v(fout)=0.5 rise=1 td=1u
 meas tran tb when v(fout)=0.5 rise=2 td=1u
 let f_before_mhz = 1/(tb - ta)/1e6
@@ -49,12 +49,12 @@ meas tran vddl_run find v(vddl) at=1u
 let half = vdda_run/2
 let half_l = vddl_run/2
 meas tran t_l when v(vddl)=$&half_l fall=1
-meas tran t_h when v(xdut.pdh)=$&half rise=1 td=2.5u
+meas tran t_h when v(xdut.pdh)=$&half rise=1 td=3.5u
 let pd_delay_ns = (t_h - t_l)*1e9
 
 * IDDA over the last microsecond, 3 us after the collapse
-meas tran idda avg i(vdda) from=5.6u to=6.6u
-meas tran ph1_end find v(xdut.ph1) at=6.6u
+meas tran idda avg i(vdda) from=6.6u to=7.6u
+meas tran ph1_end find v(xdut.ph1) at=7.6u
 let idda_loss_ua = -idda*1e6
 print f_before_mhz pd_delay_ns idda_loss_ua
 .endc

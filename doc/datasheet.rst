@@ -728,7 +728,158 @@ two words, as after any change of TSEL or WSEL (section 12).
 16. Gain trim
 =============
 
-TRIM_SECTION_BODY
+TRIM[6:0] sets Rin, and with it the full-scale frequency. Rin is a chain from
+X to VG. Its fixed part, 268.5 kohm of rppd and 17.7 kohm of rhigh, sits at X,
+and vfc_trim holds seven binary segments of 1.703 kohm units at VG, segment 0
+next to VG. TRIMk high puts segment k into the chain, and TRIMk low bypasses
+it through an HV NMOS of 20/0.45 um. Each segment also holds one gate's
+on-resistance (70 ohm at typ), so Rin rises by one unit a code,
+
+.. math::
+
+   R_{in}(code) = R(0) + code \times unit
+
+with R(0) = 286.7 kohm and the unit 1.703 kohm (0.594% of R(0)) at typ, 27 C.
+Code 64 gives 395.7 kohm, the Rin of the design before the trim, and is the
+untrimmed part at which every row of section 4 is met. Code 127 gives
+503.0 kohm, 1.754 times R(0), so a higher code gives a lower full scale.
+Seven cross-coupled up-shifters drive the gates. Each has an HV NMOS pair
+driven from VDDL by TRIMk and its inverse and a long HV PMOS pair on VDDA, and
+draws no current once it has flipped. TRIM is static, so the system must hold
+it while the macro converts. Its state does not matter in power-down.
+
+rppd rises by 170 ppm/K and rhigh falls by 2300 ppm/K in the kit's models.
+Every part of the chain, the fixed part and each segment alike, carries rhigh
+at 6.2% of its resistance, so the chain's drift does not move with the code.
+The chain then rises by about 15 ppm/K at typ, which cancels the rest of the
+circuit's drift, about +14 ppm/K of full scale. rhigh spreads by 25% over
+process against 10% for rppd, so its share is 7.0% with the wcs sections and
+5.2% with the bcs sections, and the chain's slope moves to -3.6 and
++38.8 ppm/K there (doc/notes/131). A trim at one temperature cannot remove
+that spread.
+
+Segment 0 sits next to VG, so a closed gate sees only the drop of the
+segments below it, at most 0.27 V at VIN = 1.0 V (gate 6 at code 63). The
+gates are NMOS only. A PMOS would carry nothing at those voltages, and with
+ff devices at 85 C its junctions put 136 pA into the chain (doc/notes/130).
+The closed gates' channels add capacitance at VG, which costs the loop about
+1.8 degrees of phase margin at code 64 against the design before the trim
+(amp_phase_margin in section 4).
+
+16.1 Trim rows
+--------------
+
+The trim benches run at every corner. trim_chain measures the chain alone by
+DC at each code and at VIN = 0.05, 0.525 and 1.0 V across it. trim runs the
+same DC table, a short whole-circuit run at code 64 (5 us from a start near the
+working point, two periods from 1.5 us), picks the code whose full scale lies
+nearest 1.000 MHz from that run and the chain's ratios, and runs the whole
+circuit again at that code. Its range figures are the code-64 full scale
+scaled by the chain's ratios to codes 0 and 127. The short deck reads within
+2.2 ppm of the 20 us fs deck at every corner (the commands of ``make
+trim-compare``, 2026-12-26). The next
+table gives their figures from TRIM_RUN.
+
+================================= ============== ====== ========= ========
+Figure                            Limit          typ    slow_cold fast_hot
+================================= ============== ====== ========= ========
+Largest step, codes 0 to 127 (%)  ≤ 0.6          0.5957 0.5977    0.5941
+Codes that do not step up         0              0      0         0
+Closed gates' Ron change (ohm)    ≤ 20           5.186  5.306     5.035
+Chain leakage at VIN = 1.0 V (pA) ≤ 100          0.0192 0.0018    0.168
+R(127)/R(64)                                     1.2712 1.2711    1.2713
+Full scale at code 64 (MHz)                      1.0149 0.8298    1.2609
+Full scale at code 0 (MHz)        ≥ 1.0          1.4007 1.1454    1.7402
+Full scale at code 127 (MHz)      ≤ 1.0          0.7984 0.6529    0.9918
+Picked code                                      67     24        125
+Trimmed full scale (MHz)          0.995 to 1.005 1.0019 1.0022    0.9986
+================================= ============== ====== ========= ========
+
+The largest step is the step from code 0 to 1, one unit over R(0), and it sits
+close to its limit by design, because the range asks for R(127)/R(64) of at
+least 1.27, which needs a unit of at least 0.5906% of R(0). A fast part at the
+edge of the range, such as fast_hot, picks a code near 127.
+
+16.2 Drift before and after compensation
+----------------------------------------
+
+The tempco bench picks the code as the trim bench does, and then runs the
+short full-scale deck at -40, 27 and 85 C at the corner's process and supply
+and at that code. The drift is given by the box method, the spread of the
+three over the full scale at 27 C and 125 K. The untrimmed design, with Rin of
+rppd alone, was run with the same deck on commit d2d5dd9 (``signoff sim``
+with ``--at temp`` at each corner, extracted vfc_amp). The next table gives
+both.
+
+============================================ ========= ========= =========
+Full scale (MHz) and drift                   typ       slow_cold fast_hot
+============================================ ========= ========= =========
+rppd alone, code 64 equivalent, -40 C        1.02382   0.84653   1.26319
+rppd alone, 27 C                             1.01468   0.83901   1.25181
+rppd alone, 85 C                             1.00446   0.83050   1.23917
+rppd alone, drift (ppm/K)                    152.6     152.9     153.5
+Compensated chain, picked code               67        24        125
+Compensated chain, -40 C                     1.00012   SC_M40    1.0013
+Compensated chain, 27 C                      1.00185   SC_27     1.0015
+Compensated chain, 85 C                      1.00009   SC_85     0.99858
+Compensated chain, drift (ppm/K, ≤ 50)       14.1      SC_TC     23.2
+============================================ ========= ========= =========
+
+The remaining drift at typ is the chain's curvature (tc2 of both materials).
+At the wcs and bcs sections it is the share of rhigh, which moves with the
+process (section 16).
+
+16.3 Linearity at the ends of the trim range
+--------------------------------------------
+
+The nonlinearity at codes 0 and 127 comes from the nl bench at both codes at
+every corner, run by the commands of ``make nl-codes`` on the schematic with
+extracted vfc_amp (2026-12-26, design and decks of commit c6b68b2). Code 127
+runs with each level held for a full scale of 0.6 MHz (bench/nl_low.sp),
+because its full scale falls to 0.653 MHz at slow_cold, below the 0.75 MHz for
+which bench/nl.sp holds its levels. At code 0 the full scale rises to 1.74 MHz and the ramp's velocity
+error at VG with it. The next table gives the figures.
+
+========================================= ======= ========= ========= =========
+Figure                                    Limit   typ       slow_cold fast_hot
+========================================= ======= ========= ========= =========
+Full scale at code 0 (MHz)                        1.4002    1.1450    1.7396
+Nonlinearity at code 0 (% FS)             ≤ 0.1   0.01442   0.01459   0.01432
+Full scale at code 127 (MHz)                      0.79841   0.65289   0.99178
+Nonlinearity at code 127 (% FS)           ≤ 0.1   0.00814   0.00823   0.00807
+========================================= ======= ========= ========= =========
+
+All six also meet the stretch row's 0.02%. transfer_mid at both codes runs in
+CI at typ (section 4).
+
+16.4 Tester procedure
+---------------------
+
+The trim code is picked from a counted full-scale word in test mode, where
+TSEL = 10 ties the input to VREF (1.000 V). Because Rin is linear in the code,
+one count at code 64 is enough.
+
+1. Apply the supplies and VREF as in section 12, set TRIM to 64, strap TSEL to
+   10 and WSEL to 15, and run CLK at 10 MHz. A window is then 3.2768 ms, and
+   one count is 0.03% of full scale.
+2. Wait 50 us, discard two words, and average the next four words into N64.
+   The full scale at code 64 is f64 = N64 x f_CLK / 2^WSEL.
+3. Compute the code as
+
+   .. math::
+
+      code = 64 + 232.3 \times (f_{64} / 1\,\mathrm{MHz} - 1)
+
+   rounded to the nearest integer. 232.3 is R(64)/unit, which the chain holds
+   within 0.05 at every corner by DC.
+4. Set TRIM to that code, wait 50 us, discard two words, and count again. The
+   average must lie within 0.5% of 1.000 MHz x 2^WSEL / f_CLK (3277 counts at
+   10 MHz). If it lies more than half a step (about 0.22%) from that count,
+   move the code by one towards it and count again.
+5. Store the code where the system will drive TRIM from.
+
+A part whose code would fall outside 0 to 127 is outside the trim range, which
+covers a full scale at code 64 from 0.725 to 1.271 MHz.
 
 17. Absolute maximum ratings
 ============================

@@ -392,6 +392,18 @@ R19
   ``make vref-source`` at typ (commit 365bf0c, extracted vfc_amp): VREF
   current 6.51 uA, full scale +717 ppm at 200 ohm, +3431 ppm at 1 kohm and
   +27309 ppm at 10 kohm.
+R20
+  trim_step 0.5957% at typ, 0.5977% at slow_cold and 0.5941% at fast_hot;
+  trim_monotonic 0 at every corner; trim_full_scale 1.0019 MHz at typ (code
+  67), 1.0022 MHz at slow_cold (code 24) and 0.9986 MHz at fast_hot (code
+  125). The planted fault trim_segment_short (segment 5 drawn at 16 units)
+  was caught by trim_monotonic.
+R21
+  trim_tempco 14.1 ppm/K at typ, 23.3 ppm/K at slow_cold and 23.2 ppm/K at
+  fast_hot, against 152.6, 152.9 and 153.5 ppm/K for the design before the
+  trim with Rin of rppd alone (the tempco bench's deck on commit d2d5dd9,
+  datasheet section 16.2). ``make chain-check`` (schematic) gave the chain a
+  slope of +15.2, -3.6 and +38.8 ppm/K at typ, slow_cold and fast_hot.
 R22
   vddl_loss_current 0.02283 uA at typ, 0.01625 uA at slow_cold and 0.03284 uA
   at fast_hot. In bench/lsup_tb.sp the pull-up draws 39 to 162 nA while PD is
@@ -404,6 +416,13 @@ R23
   standby_vref_current at most 0.2701 nA (fast_hot) and standby_vin_current at
   most 0.1117 nA (fast_hot). The planted fault bias_pd_clamp_on_nb was caught
   by standby_current.
+R24
+  transfer_mid_code0 +0.0438% and transfer_mid_code127 +0.0308% of full
+  scale at typ; trim_gate_ron_change 5.19 ohm at typ and 5.31 ohm at
+  slow_cold. The commands of ``make nl-codes`` (schematic, extracted
+  vfc_amp, design and decks of commit c6b68b2) gave a nonlinearity of
+  0.0144%, 0.0146% and 0.0143% of full scale at code 0 and 0.0081%, 0.0082%
+  and 0.0081% at code 127 (typ, slow_cold, fast_hot).
 R25
   comp_current 25.44 uA at typ and 34.83 uA at fast_hot; comp_delay 40.9 ns at
   slow_cold; os_pulse from 271.8 to 334.4 ns; os_fmax 1.999 MHz at slow_cold;
@@ -430,3 +449,8 @@ R30
   us) gave T_os from 259.6 ns (ss devices, bcs passives) to 355.4 ns (ff
   devices, wcs passives) and f_max of 1.905 MHz or more. In the sign-off
   os_pulse ran from 271.8 to 334.4 ns and os_fmax was at least 1.999 MHz.
+R37
+  trim_range_slow: 1.4007, 1.1454 and 1.7402 MHz at code 0; trim_range_fast:
+  0.7984, 0.6529 and 0.9918 MHz at code 127 (typ, slow_cold, fast_hot), from
+  full scales at code 64 of 1.0149, 0.8298 and 1.2609 MHz. R(127)/R(0) is
+  1.7544 at every corner by DC. The crossings were not run.
