@@ -205,8 +205,9 @@ simulation corners combine them as typ (tt devices and passives, 3.3 V, 1.2 V,
 4. Electrical characteristics
 =============================
 
-The tables below come from ``.ci/run`` on a clean clone of commit 286baf2 with
-an empty HOME (2026-12-26, 2107 s on 8 cores). Every row holds at each corner
+The tables below come from ``.ci/run`` on a clean clone of commit b117964 with
+an empty HOME (2026-12-26, 3204 s on 8 cores), at trim code 64 unless a row
+names another code. Every row holds at each corner
 of section 3. A row with one value is asked at typ only, and a mismatch row
 gives the mean less and plus 3 sigma of its fixed-seed samples at typ. A value
 in parentheses names a supply or temperature moved from the corner's own. The
@@ -294,29 +295,31 @@ by the one-shot at VIN = 0.5 V, so that the packet charge includes what VG's
 excursion draws through Rin, and the ramp gives Cint. The comparator deck gives
 the delay at 10 mV of overdrive. VREF (1.000 V) and its 50 ohm source are
 design values. The same command then runs the whole circuit at VIN = 1.0 V for
-a few periods and compares the two full-scale frequencies. The next table
-gives its figures from the model bench of the same sign-off (extracted vfc_amp).
+a few periods and compares the two full-scale frequencies. Every deck that
+holds Rin or the whole circuit runs at the trim code that the command is
+given, 64 in the sign-off. The next table gives its figures from the model
+bench of the same sign-off (extracted vfc_amp).
 
 ================================================ ======= ========= ========
 Figure                                           typ     slow_cold fast_hot
 ================================================ ======= ========= ========
-Full scale, model (MHz)                          1.01494 0.84673   1.23953
-Full scale, transistors (MHz)                    1.01468 0.846533  1.23917
-fs_err_pct (row: -1 to 1 %)                      +0.0257 +0.0233   +0.0285
-1/(Rin Cref VREF) (MHz)                          1.00766 0.841672  1.22885
-Nonlinearity, model (% FS)                       0.00888 0.00882   0.00877
-Nonlinearity, nl bench (% FS)                    0.01032 0.0107    0.01009
-VG at S4 opening at full scale, model (mV)       -1.969  -0.7083   -2.978
-VG at S4 opening at full scale, transistors (mV) -1.949  -0.6947   -2.96
-Rin (kohm)                                       395.72  431.12    360.14
+Full scale, model (MHz)                          1.01518 0.830028  1.26129
+Full scale, transistors (MHz)                    1.01491 0.829839  1.26092
+fs_err_pct (row: -1 to 1 %)                      +0.0272 +0.0228   +0.0294
+1/(Rin Cref VREF) (MHz)                          1.00768 0.824917  1.25008
+Nonlinearity, model (% FS)                       0.00885 0.00864   0.00909
+Nonlinearity, nl bench (% FS)                    0.01043 0.0104    0.01042
+VG at S4 opening at full scale, model (mV)       -2.239  -1.052    -3.236
+VG at S4 opening at full scale, transistors (mV) -2.207  -1.028    -3.213
+Rin at code 64 (kohm)                            395.72  439.87    354.02
 DC gain (dB)                                     86.91   88.33     85.16
 VG at VINT = 1.06 V (mV)                         -0.281  -0.201    -0.418
 GBW (MHz)                                        27.55   23.06     34.02
 Cref (pF)                                        2.508   2.756     2.26
 Cint (pF)                                        20.01   22.01     18.02
-Packet charge (pC)                               2.4878  2.737     2.2386
-Switches' charge (fC)                            -10.5   -12.6     -9.73
-Leakage into VG at 85 C (pA)                     0.01    0.0029    0.063
+Packet charge (pC)                               2.4872  2.7365    2.2380
+Switches' charge (fC)                            -10.4   -12.1     -9.79
+Leakage into VG at 85 C (pA)                     0.01    0.0029    0.064
 Comparator delay (ns)                            37.8    40.9      35.3
 ================================================ ======= ========= ========
 
@@ -324,7 +327,7 @@ The model takes the plate voltage at S1 opening from the packet deck's rate at
 half scale, so it assumes that Cref recharges within PH1 at every rate. The
 planted fault pulldown_size_s1_s2 (S1 and S2 drawn at the size of a weak
 pull-down) breaks that assumption, and its full scale leaves the model's by
--4.01% at typ, -1.77% at slow_cold and -7.97% at fast_hot in the faults check
+-4.51% at typ, -1.56% at slow_cold and -49.8% at fast_hot in the faults check
 of the same sign-off. The model's nonlinearity lies below the nl bench's because
 its VG slope comes from the gain-bandwidth alone and it does not carry the
 input-side term of the bow (about 8% of it at typ). ``make model`` prints the
@@ -337,8 +340,8 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise is an estimate. It comes from a .noise analysis of the
 integrator front end in PH1 (Rin, the VIN gate and the amplifier with Cint),
 referred to VIN and integrated from 1 Hz to 10 kHz. Every run checks that a
-lone Rin gives its thermal noise 4kTR within -5 and +20% (at typ it gave
-80.99 nV/rtHz against 80.99 nV/rtHz of 4kTR), that the solver is Sparse (KLU
+lone Rin at code 64 gives its thermal noise 4kTR at 10 kHz within -5 and +20%
+(at typ it gave 80.99 nV/rtHz against 80.99 nV/rtHz of 4kTR), that the solver is Sparse (KLU
 breaks .noise), that every device term is finite and not negative, and that
 the VIN gate's term lies above zero and below that of 200 ohm.
 The front end runs Rin at almost no current, so the Rin term is thermal
@@ -355,12 +358,12 @@ about 6% higher, and it also meets the stretch row.
 ========================================= ===== ========= ========
 Term (uV rms, 1 Hz to 10 kHz)             typ   slow_cold fast_hot
 ========================================= ===== ========= ========
-Rin                                       8.58  7.89      8.94
-Amplifier                                 13.97 12.18     15.44
+Rin                                       8.58  7.97      8.86
+Amplifier                                 13.98 12.19     15.44
 VIN gate                                  0.077 0.063     0.087
-Other devices                             0.22  0.17      0.41
-Total, noise_uv_rms (stretch row: 50 uV)  15.5  13.7      16.89
-ngspice's own integral over the same band 16.4  14.51     17.84
+Other devices                             0.22  0.17      0.40
+Total, noise_uv_rms (stretch row: 50 uV)  15.5  13.75     16.86
+ngspice's own integral over the same band 16.4  14.56     17.80
 ========================================= ===== ========= ========
 
 The amplifier's share is mostly flicker noise of the input pair below about
@@ -684,7 +687,7 @@ times the pull-up's current. While PD is low the pull-up draws 39 to 162 nA
 from VDDA.
 
 The next table gives the power-down rows from ``.ci/run`` on a clean clone of
-commit 286baf2 with an empty HOME (2026-12-26, 2107 s on 8 cores). The first
+commit b117964 with an empty HOME (2026-12-26, 3204 s on 8 cores). The first
 six come from transients of the whole macro, every analog block as
 transistors, and of the counter alone, and the last three from benches of the
 switches with the bias, the amplifier, Rin and Cint. The standby bench holds PD
@@ -698,15 +701,15 @@ it, with VIN at 1.0 V throughout.
 ===================================================== ======= ========= ========= =========
 Figure                                                Limit   typ       slow_cold fast_hot
 ===================================================== ======= ========= ========= =========
-IDDA plus the macro's own IDDL, PD high, VIN at 1.0 V ≤ 1 uA  0.01184   0.006884  0.02686
-VIN current, PD high                                  ≤ 10 nA 0.0005283 1.653e-06 0.1117
-VREF current, PD high                                 ≤ 10 nA 0.05222   0.03927   0.2701
+IDDA plus the macro's own IDDL, PD high, VIN at 1.0 V ≤ 1 uA  0.01192   0.006945  0.03643
+VIN current, PD high                                  ≤ 10 nA 0.0005283 1.658e-06 0.1115
+VREF current, PD high                                 ≤ 10 nA 0.05966   0.04843   0.2705
 Test counter on its own VDDL, CLK stopped             ≤ 5 uA  0.03755   0.002504  1.877
-IDDA 3 us after VDDL collapses, PD low                ≤ 1 uA  0.02283   0.01625   0.03284
-Wake-up, PD falling to every period within 0.1%       ≤ 50 us 1.151     1.25      0.3544
-VIN current, switches alone, PDH high mid-packet      ≤ 10 nA 0.0005207 2.227e-06 0.1099
-S4 open after PDH rises mid-packet                    ≤ 20 ns 1.46      1.316     1.585
-VIN current with VDDA at 0 V, VIN at 1.0 V            ≤ 10 uA 2.273e-05 5.514e-05 0.0004743
+IDDA 3 us after VDDL collapses, PD low                ≤ 1 uA  0.01868   0.01301   0.02841
+Wake-up, PD falling to every period within 0.1%       ≤ 50 us 1.217     1.287     0.3402
+VIN current, switches alone, PDH high mid-packet      ≤ 10 nA 0.0005205 2.228e-06 0.1098
+S4 open after PDH rises mid-packet                    ≤ 20 ns 1.459     1.315     1.584
+VIN current with VDDA at 0 V, VIN at 1.0 V            ≤ 10 uA 2.287e-05 5.447e-05 0.0004743
 ===================================================== ======= ========= ========= =========
 
 The delays of vfc_lsup come from bench/lsup_tb.sp (schematic, design of
@@ -743,6 +746,24 @@ with R(0) = 286.7 kohm and the unit 1.703 kohm (0.594% of R(0)) at typ, 27 C.
 Code 64 gives 395.7 kohm, the Rin of the design before the trim, and is the
 untrimmed part at which every row of section 4 is met. Code 127 gives
 503.0 kohm, 1.754 times R(0), so a higher code gives a lower full scale.
+The next table gives Rin by DC at VIN = 1.0 V at typ, 27 C, and the full scale
+that follows relative to code 64, from the trim_chain run of ``.ci/run`` on
+commit b117964. The ratios hold within 0.02% at slow_cold and fast_hot.
+
+==== ========== ==================================
+Code Rin (kohm) Full scale / full scale at code 64
+==== ========== ==================================
+0    286.72     1.3801
+16   313.97     1.2603
+32   341.22     1.1597
+48   368.48     1.0739
+64   395.72     1.0000
+80   422.97     0.9356
+96   450.22     0.8789
+112  477.47     0.8288
+127  503.03     0.7867
+==== ========== ==================================
+
 Seven cross-coupled up-shifters drive the gates. Each has an HV NMOS pair
 driven from VDDL by TRIMk and its inverse and a long HV PMOS pair on VDDA, and
 draws no current once it has flipped. TRIM is static, so the system must hold
@@ -778,12 +799,14 @@ circuit again at that code. Its range figures are the code-64 full scale
 scaled by the chain's ratios to codes 0 and 127. The short deck reads within
 2.2 ppm of the 20 us fs deck at every corner (the commands of ``make
 trim-compare``, 2026-12-26). The next
-table gives their figures from TRIM_RUN.
+table gives their figures from ``.ci/run`` on a clean clone of commit b117964
+with an empty HOME (2026-12-26), with vfc_amp extracted and the other blocks
+as schematics.
 
 ================================= ============== ====== ========= ========
 Figure                            Limit          typ    slow_cold fast_hot
 ================================= ============== ====== ========= ========
-Largest step, codes 0 to 127 (%)  ≤ 0.6          0.5957 0.5977    0.5941
+Largest step, codes 0 to 127 (%)  ≤ 0.6          0.5956 0.5978    0.5940
 Codes that do not step up         0              0      0         0
 Closed gates' Ron change (ohm)    ≤ 20           5.186  5.306     5.035
 Chain leakage at VIN = 1.0 V (pA) ≤ 100          0.0192 0.0018    0.168
@@ -806,7 +829,8 @@ edge of the range, such as fast_hot, picks a code near 127.
 The tempco bench picks the code as the trim bench does, and then runs the
 short full-scale deck at -40, 27 and 85 C at the corner's process and supply
 and at that code. The drift is given by the box method, the spread of the
-three over the full scale at 27 C and 125 K. The untrimmed design, with Rin of
+three over the full scale at 27 C and 125 K. Its figures come from the same
+``.ci/run``. The untrimmed design, with Rin of
 rppd alone, was run with the same deck on commit d2d5dd9 (``signoff sim``
 with ``--at temp`` at each corner, extracted vfc_amp). The next table gives
 both.
@@ -819,10 +843,10 @@ rppd alone, 27 C                             1.01468   0.83901   1.25181
 rppd alone, 85 C                             1.00446   0.83050   1.23917
 rppd alone, drift (ppm/K)                    152.6     152.9     153.5
 Compensated chain, picked code               67        24        125
-Compensated chain, -40 C                     1.00012   SC_M40    1.0013
-Compensated chain, 27 C                      1.00185   SC_27     1.0015
-Compensated chain, 85 C                      1.00009   SC_85     0.99858
-Compensated chain, drift (ppm/K, ≤ 50)       14.1      SC_TC     23.2
+Compensated chain, -40 C                     1.00012   1.00225   1.00130
+Compensated chain, 27 C                      1.00185   1.00518   1.00148
+Compensated chain, 85 C                      1.00009   1.00423   0.99858
+Compensated chain, drift (ppm/K, ≤ 50)       14.1      23.3      23.2
 ============================================ ========= ========= =========
 
 The remaining drift at typ is the chain's curvature (tc2 of both materials).
@@ -923,9 +947,8 @@ done or not run.
 
 - Only vfc_amp is drawn. The other blocks, vfc_lsup and vfc_trim among them,
   Rin's fixed part, Cint and the macro's top level are schematics with
-  estimated wire loads, and signoff
-  labels every row of signoff/vfc.toml "schematic" although vfc_amp is
-  extracted in those runs.
+  estimated wire loads, and signoff labels every row of signoff/vfc.toml
+  "schematic" although vfc_amp is extracted in those runs.
 - The test counter is routed on its own (section 12) and is not placed in the
   macro.
 - The noise is an estimate from .noise, as section 9 says.
@@ -950,3 +973,7 @@ done or not run.
   drift further, and was not run.
 - Thin margins: the counter's hold slack at the fast corner (about 0.1 ns,
   which is the flow's hold margin).
+- ``.ci/run`` took 3204 s on 8 cores on commit b117964, above the 30 minutes
+  that it aims at, and its spec group's runs add up to about 20,600 s.
+- Thin margins of the trim: the largest step is 0.5978% at slow_cold against
+  0.6%, and a fast_hot part picks code 125 of 127.

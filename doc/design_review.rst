@@ -317,7 +317,9 @@ The figures of R1 to R19 below come from ``.ci/run`` on a clean clone of commit
 2701805 on 2026-12-25, which ran ``signoff run`` on signoff/vfc.toml and
 signoff/vfc_amp.toml. Those of R22 to R30 come from ``.ci/run`` on a clean
 clone of commit 286baf2 with an empty HOME (2026-12-26, 2107 s on 8 cores)
-unless they name another run. vfc_amp was its extracted layout, the other
+unless they name another run. Those of R20, R21, R24 and R37 come from
+``.ci/run`` on a clean clone of commit b117964 with an empty HOME (2026-12-26,
+3204 s on 8 cores), unless they name another run. vfc_amp was its extracted layout, the other
 blocks their SPICE netlists. Each gives the typical corner first, then the
 worst of typ, slow_cold and fast_hot where the row runs at all three.
 
@@ -393,7 +395,7 @@ R19
   current 6.51 uA, full scale +717 ppm at 200 ohm, +3431 ppm at 1 kohm and
   +27309 ppm at 10 kohm.
 R20
-  trim_step 0.5957% at typ, 0.5977% at slow_cold and 0.5941% at fast_hot;
+  trim_step 0.5956% at typ, 0.5978% at slow_cold and 0.5940% at fast_hot;
   trim_monotonic 0 at every corner; trim_full_scale 1.0019 MHz at typ (code
   67), 1.0022 MHz at slow_cold (code 24) and 0.9986 MHz at fast_hot (code
   125). The planted fault trim_segment_short (segment 5 drawn at 16 units)
