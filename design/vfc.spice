@@ -13,7 +13,7 @@
 * ---- Rin: fixed part and trim network, X to VG ------------------------------
 * rppd with an rhigh share of 6.2% of the resistance, the share of every trim
 * segment: rppd rises by 170 ppm/K and rhigh falls by 2300 ppm/K, and the
-* chain's +16 ppm/K cancels the rest of the circuit's full-scale drift
+* chain's +15 ppm/K cancels the rest of the circuit's full-scale drift
 * (doc/notes/130). R(0) is 286.7 kohm, the unit 1.703 kohm, R(64) 395.7 kohm at
 * typ, 27 C, the Rin of the untrimmed design. The fixed part sits at X, the
 * segments at VG, where they see at most 43% of VIN.

@@ -16,13 +16,13 @@ XRH5 M5 N5 VSS rhigh w=1u   l=2.178u b=0 $ segment 5, rhigh share
 XRP4 N5 M4 VSS rppd  w=1u   l=99.49u b=0 $ segment 4, 16 units
 XRH4 M4 N4 VSS rhigh w=1u   l=1.035u b=0 $ segment 4, rhigh share
 XRP3 N4 M3 VSS rppd  w=1u   l=49.75u b=0 $ segment 3, 8 units
-XRH3 M3 N3 VSS rhigh w=1.06u l=0.5u  b=0 $ segment 3, rhigh share, minimum length
+XRH3 M3 N3 VSS rhigh w=1.06u l=0.5u  b=0 $ segment 3, rhigh share, 0.5 um long, widened to its value
 XRP2 N3 M2 VSS rppd  w=1u   l=24.87u  b=0 $ segment 2, 4 units
-XRH2 M2 N2 VSS rhigh w=2.03u l=0.5u  b=0 $ segment 2, rhigh share, minimum length
+XRH2 M2 N2 VSS rhigh w=2.03u l=0.5u  b=0 $ segment 2, rhigh share, 0.5 um long, widened to its value
 XRP1 N2 M1 VSS rppd  w=1u   l=12.44u  b=0 $ segment 1, 2 units
-XRH1 M1 N1 VSS rhigh w=4.0u l=0.5u   b=0 $ segment 1, rhigh share, minimum length
+XRH1 M1 N1 VSS rhigh w=4.0u l=0.5u   b=0 $ segment 1, rhigh share, 0.5 um long, widened to its value
 XRP0 N1 M0 VSS rppd  w=1u   l=6.22u  b=0 $ segment 0, 1 unit
-XRH0 M0 B VSS rhigh w=8.0u l=0.5u   b=0 $ segment 0, rhigh share, minimum length
+XRH0 M0 B VSS rhigh w=8.0u l=0.5u   b=0 $ segment 0, rhigh share, 0.5 um long, widened to its value
 
 * ---- bypass gates ------------------------------------------------------------
 * NMOS only. The gates see at most 0.27 V at VIN = 1.0 V (gate 6 at code 63),
