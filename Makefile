@@ -188,7 +188,7 @@ CROSS_DIR     := build/crossings
 CROSS_CONFIG  := $(CROSS_DIR)/vfc_cross.toml
 CROSS_JOBS    ?= 3
 CROSSINGS     := slow_hot fast_cold ss_bcs ff_wcs
-CROSS_BENCHES := startup amp_ac amp_offset comp_tb oneshot_tb ls_tb switch_tb fs
+CROSS_BENCHES := startup amp_ac amp_offset comp_tb oneshot_tb ls_tb switch_tb fs trim_chain trim
 CROSS_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(CROSS_DIR)/$(c)/$(b).txt))
 CROSS_INPUTS  := $(wildcard design/*.spice) $(CONFIG)
 
@@ -220,6 +220,25 @@ $(CROSS_DIR)/ss_bcs/%.txt: bench/%.sp $(CROSS_INPUTS) $(CROSS_CONFIG)
 
 $(CROSS_DIR)/ff_wcs/%.txt: bench/%.sp $(CROSS_INPUTS) $(CROSS_CONFIG)
 	$(call cross_run,signoff sim $(CROSS_CONFIG) $* --corner ff_wcs --schematic --out $(CROSS_DIR)/ff_wcs/$*)
+
+# the trim's command benches, with the same settings a crossing
+TRIM_BENCHES := trim_chain trim
+TRIM_INPUTS  := bench/trim_bench.py bench/trimcalc.py bench/trim_dc.sp bench/trim_fs.sp $(CROSS_INPUTS)
+
+define trim_crossings
+$(CROSS_DIR)/slow_hot/$(1).txt: $(TRIM_INPUTS)
+	$$(call cross_run,signoff sim $(CONFIG) $(1) --corner slow_cold --at temp=85 --samples 0 --schematic --out $(CROSS_DIR)/slow_hot/$(1))
+
+$(CROSS_DIR)/fast_cold/$(1).txt: $(TRIM_INPUTS)
+	$$(call cross_run,signoff sim $(CONFIG) $(1) --corner fast_hot --at temp=-40 --at vdd=3.0 --samples 0 --schematic --out $(CROSS_DIR)/fast_cold/$(1))
+
+$(CROSS_DIR)/ss_bcs/$(1).txt: $(TRIM_INPUTS) $(CROSS_CONFIG)
+	$$(call cross_run,signoff sim $(CROSS_CONFIG) $(1) --corner ss_bcs --schematic --out $(CROSS_DIR)/ss_bcs/$(1))
+
+$(CROSS_DIR)/ff_wcs/$(1).txt: $(TRIM_INPUTS) $(CROSS_CONFIG)
+	$$(call cross_run,signoff sim $(CROSS_CONFIG) $(1) --corner ff_wcs --schematic --out $(CROSS_DIR)/ff_wcs/$(1))
+endef
+$(foreach bench,$(TRIM_BENCHES),$(eval $(call trim_crossings,$(bench))))
 
 # ---- sign-off --------------------------------------------------------------
 signoff: build

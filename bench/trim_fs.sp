@@ -50,12 +50,13 @@ CWFO  fout 0 20f
 .control
 set num_threads=1
 save v(fout)
-tran 0.5n 5u 0 2n uic
+tran 0.5n 5.5u 0 2n uic
 
 * Two periods from the first FOUT edge after 1.5 us, which at 0.75 to
 * 1.35 MHz is the second edge or a later one. The first period after the
 * start is up to 37% short (fast_hot), and the second is within 10 ppm of the
-* settled period at the three corners.
+* settled period at the three corners. The third rise after 1.5 us comes by
+* 5.5 us down to 0.75 MHz.
 let ta = -1
 let tm = -1
 let tb = -1

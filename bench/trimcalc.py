@@ -214,22 +214,26 @@ def run_deck(deck_text, name, run_dir):
     path = run_dir / f"{name}.sp"
     path.write_text(deck_text)
     log = run_dir / f"{name}.log"
+    errors = run_dir / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # ngspice writes its solver notes to stderr unbuffered, so sharing one
+    # file with the printed figures would cut a figure's line in two
     try:
-        with open(log, "w") as handle:
+        with open(log, "w") as out, open(errors, "w") as err:
             status = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir,
-                                    stdout=handle, stderr=subprocess.STDOUT).returncode
+                                    stdout=out, stderr=err).returncode
     except FileNotFoundError:
         raise TrimError("ngspice not found") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text()
     if status != 0:
-        raise TrimError(f"{name}: ngspice exited with {status}, see {log}")
-    lowered = text.lower()
+        raise TrimError(f"{name}: ngspice exited with {status}, see {log} and {errors}")
+    lowered = (text + errors.read_text()).lower()
     for failure in FAILURES:
         if failure in lowered:
-            raise TrimError(f"{name}: '{failure}' in {log}")
+            raise TrimError(f"{name}: '{failure}' in {log} or {errors}")
     return text, cpu
 
 

@@ -14,12 +14,13 @@
 * rppd with an rhigh share of 6.2% of the resistance, the share of every trim
 * segment: rppd rises by 170 ppm/K and rhigh falls by 2300 ppm/K, and the
 * chain's +15 ppm/K cancels the rest of the circuit's full-scale drift
-* (doc/notes/130). R(0) is 286.7 kohm, the unit 1.703 kohm, R(64) 395.7 kohm at
-* typ, 27 C, the Rin of the untrimmed design. The fixed part sits at X, the
-* segments at VG, where they see at most 43% of VIN.
+* (doc/notes/130). R(0) is 292.6 kohm, the unit 1.703 kohm, R(64) 401.6 kohm at
+* typ, 27 C, so that code 64 reads 1.000 MHz at typ and both ends of the range
+* keep the same margin at the crossings (doc/notes/133). The fixed part sits at
+* X, the segments at VG, where they see at most 43% of VIN.
 .subckt vfc_rin VDDA VDDL VSS X VG TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XRP X RM VSS rppd  w=1u l=1044.77u b=0 $ fixed part, 268.5 kohm
-XRH RM A VSS rhigh w=1u l=11.90u  b=0 $ fixed part, rhigh share, 17.7 kohm
+XRP X RM VSS rppd  w=1u l=1066.29u b=0 $ fixed part, 274.0 kohm
+XRH RM A VSS rhigh w=1u l=12.145u b=0 $ fixed part, rhigh share, 18.1 kohm
 XTRIM VDDA VDDL VSS A VG TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vfc_trim
 .ends vfc_rin
 
@@ -31,7 +32,7 @@ XBIAS VDDA VSS IB_AMP IB_COMP IB_OS IB_SW PDH PDB vfc_bias
 
 * ---- input and integrator --------------------------------------------------
 XSW VDDA VSS VIN VREF X VG CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB_SW PDH PDB vfc_switch
-XRIN VDDA VDDL VSS X VG TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vfc_rin $ Rin, 395.7 kohm at code 64
+XRIN VDDA VDDL VSS X VG TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vfc_rin $ Rin, 401.6 kohm at code 64
 XAMP VDDA VSS VSS VG VINT IB_AMP CT CB vfc_amp
 XCI1 VG VINT cap_cmim w=57.7u l=57.7u $ Cint unit 1 of 4, 5 pF under the MIM.g area
 XCI2 VG VINT cap_cmim w=57.7u l=57.7u $ Cint unit 2 of 4

@@ -215,7 +215,8 @@ the fix and the row or run that covers it. Rows are those of
        up (power-down), and an HV NMOS driven by NOT PD from a thin-oxide
        inverter on VDDL overrides it, sized at VDDA 3.6 V against VDDL
        1.08 V with ss devices at -40 C.
-     - standby bench with VDDL collapsed while converting, at every corner
+     - vddl_loss_current row (bench vddl_loss, VDDL collapsed while
+       converting) at every corner
    * - R23
      - serious
      - The counter stays powered in power-down. Its 184 cells leak 34 nA at

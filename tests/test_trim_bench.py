@@ -263,6 +263,20 @@ def test_failed_simulation_fails_the_bench(signoff_run, script, failure):
     assert "code" not in figures
 
 
+def test_solver_notes_on_stderr_leave_the_figures_whole(signoff_run):
+    note = "Warning: singular matrix:  check node xr.xtrim.m2"
+    result, _, figures = signoff_run("trim_bench.py", FAKE_STDERR=note)
+    assert result.returncode == 0, result.stderr
+    assert int(figures["code"]) == 70
+
+
+@pytest.mark.parametrize("script", ["trim_bench.py", "tempco_bench.py"])
+def test_stopped_run_on_stderr_fails_the_bench(signoff_run, script):
+    result, _, figures = signoff_run(script, FAKE_STDERR="Error: Timestep too small; time = 1e-6")
+    assert result.returncode != 0
+    assert "code" not in figures
+
+
 def test_bench_outside_signoff_fails():
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "bench" / "trim_bench.py")],

@@ -24,6 +24,8 @@ with open(os.environ["FAKE_CALLS"], "a") as calls:
     calls.write(deck_path.name + "\n")
 if os.environ.get("FAKE_EXIT"):
     sys.exit(int(os.environ["FAKE_EXIT"]))
+if os.environ.get("FAKE_STDERR"):
+    print(os.environ["FAKE_STDERR"], file=sys.stderr, flush=True)
 
 if deck.startswith("* trim_dc"):
     print((CASES / "chain_linear.log").read_text())
