@@ -70,7 +70,8 @@ bench: build
 
 # nl at typ with reltol and the maximum step ten times tighter (about 1.5 h)
 nl-tight: build
-	signoff sim $(CONFIG) nl --corner typ -D nl_deck=nl_tight --out build/sim/nl_tight
+	signoff sim $(CONFIG) nl --corner typ -D nl_deck=nl_tight \
+	  -D nl_windows=bench/nl_windows.csv --out build/sim/nl_tight
 
 # nl at trim codes 0 and 127 at the three corners, one run each (about half
 # an hour of CPU a run); the datasheet records the figures. Code 127 holds
@@ -82,7 +83,7 @@ nl-codes: build
 	  signoff sim $(CONFIG) nl --corner $$corner --at code=0 \
 	    --out build/sim/nl_code0_$$corner || exit 1; \
 	  signoff sim $(CONFIG) nl --corner $$corner --at code=127 \
-	    -D nl_deck=nl_low -D nl_windows=nl_low_windows \
+	    -D nl_deck=nl_low -D nl_windows=bench/nl_low_windows.csv \
 	    --out build/sim/nl_code127_$$corner || exit 1; \
 	done
 
@@ -156,8 +157,8 @@ model-plot: model
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/plot_noise.py $(MODEL_RUN)/noise_gate.csv doc/plots/noise_gate.png
 
-# full scale from the trim bench's short deck (f64_mhz) against the 20 us fs
-# deck (f_fs_mhz) at the three corners, one corner at a time
+# full scale from the trim bench's short deck (f64_mhz) against the fs deck
+# (f_fs_mhz) at the three corners, one corner at a time
 TRIM_COMPARE := build/sim/trim_compare
 
 .PHONY: trim-compare
@@ -167,6 +168,21 @@ trim-compare: build
 	  grep -H '^f_fs_mhz =\|^f64_mhz =' $(TRIM_COMPARE)/$$corner/spec/fs/$$corner/run.log \
 	    $(TRIM_COMPARE)/$$corner/spec/trim/$$corner/command.log || exit 1; \
 	done
+
+# The benches whose records were shortened, and the benches whose operating
+# points changed, against their long forms (bench/nl_long.sp, bench/long/ and
+# bench/model/model_fs_long.sp) at the corners where they run. Each run is
+# kept in build/short_compare/runs and is not repeated. The table with both
+# figures, their difference and the CPU seconds of each run goes to
+# build/short_compare/table.md, and a figure outside its tolerance fails the
+# target. About 26,000 CPU seconds in all; the model bench runs two
+# simulations at once.
+SHORT_DIR  := build/short_compare
+SHORT_JOBS ?= 2
+
+.PHONY: short-compare
+short-compare: build
+	$(PYTHON) bench/short_compare.py --dir $(SHORT_DIR) --jobs $(SHORT_JOBS)
 
 # ---- test counter ----------------------------------------------------------
 # testbenches in Icarus, and the stock OpenROAD flow at the slow and fast

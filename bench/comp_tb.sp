@@ -1,7 +1,6 @@
 * comp_tb  comparator hysteresis, delay and supply current
 .include ../design/vfc_bias.spice
 .include ../design/vfc_comp.spice
-.include ../design/vfc_oneshot.spice
 .param vdd=3.3
 .param step_low=0.98
 
@@ -9,22 +8,14 @@
 * supplies and bias
 * ============================================================================
 VDDA vdda 0 {vdd}
-* The one-shots that load the comparators power up over the first 1 us with
-* their own bias block, so that the operating point at time zero has them off:
-* with VDDO and the bias already there the operating point does not converge
-* at slow_cold.
-VDDO vddo 0 pwl(0 0 1u {vdd})
 VHALF half 0 {vdd/2}
 
-* The comparators' bias block has a supply of its own, so that VDDA carries
-* the comparator under test and its input diode alone.
+* The comparators' bias block and their loads have a supply of their own, so
+* that VDDA carries the comparator under test and its input diode alone.
 VDDB vddb 0 {vdd}
 XBC vddb 0 ibs ib ibc_os ibc_sw 0 vddb vfc_bias
 XDCO ibc_os ibc_os vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDCS ibc_sw ibc_sw vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBO vddo 0 ibor ibos ibo_os ibo_sw 0 vddo vfc_bias
-XDOO ibo_os ibo_os vddo vddo sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDOS ibo_sw ibo_sw vddo vddo sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ============================================================================
 * inputs
@@ -43,24 +34,21 @@ RRAMP ramp inm_r 50
 RSTEP step inm_s 50
 
 * ============================================================================
-* comparators, each loaded by a one-shot
+* comparators, each loaded by the one-shot's input inverter
 * ============================================================================
+* The inverter is all of the one-shot that OUT drives. Whole one-shots as
+* loads gave the same figures (bench/comp_tb_oneshot.sp, make short-compare),
+* but their latches had no DC operating point at slow_cold.
 XCR vdda 0 inp inm_r ib  out_r 0 vdda vfc_comp
 XCS vdds 0 inp inm_s ibs out_s 0 vdds vfc_comp
 VDDS vdds 0 {vdd}
 
-XOR vddo 0 out_r refo ibor ph1r ph2r ph3r foutr 0 vddo vfc_oneshot
-XOS vddo 0 out_s refo ibos ph1s ph2s ph3s fouts 0 vddo vfc_oneshot
-VREFO refo_s 0 1.0
-RREFO refo_s refo 50
-CP1R ph1r  0 60f
-CP2R ph2r  0 60f
-CP3R ph3r  0 40f
-CFOR foutr 0 10f
-CP1S ph1s  0 60f
-CP2S ph2s  0 60f
-CP3S ph3s  0 40f
-CFOS fouts 0 10f
+XTRNR trigr out_r 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTRPR trigr out_r vddb vddb sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+CWTR  trigr 0 5f
+XTRNS trigs out_s 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTRPS trigs out_s vddb vddb sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+CWTS  trigs 0 5f
 
 .option method=gear reltol=1e-4 trtol=1
 

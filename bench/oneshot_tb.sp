@@ -10,8 +10,11 @@
 * ============================================================================
 * supplies, bias and reference
 * ============================================================================
+* Every supply and VREF ramps from 0 V and the transients start from that
+* state with uic. The DC operating point with VDDL up and VDDA at 0 V left the
+* level shifter and the flip-flop to the transient fallback at slow_cold.
 VDDA vdda 0 pwl(0 0 1u {vdd})
-VDDL vddl 0 {vddl}
+VDDL vddl 0 pwl(0 0 1u {vddl})
 VHALF half 0 {vdd/2}
 * The bias block ramps with VDDA on a supply of its own, so that its core is
 * left out of the one-shot's current.
@@ -21,7 +24,7 @@ XDA ib_amp ib_amp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.6
 XDC ib_comp ib_comp vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDS ib_sw ib_sw vddb vddb sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 CIB  ib 0 50f
-VREF ref_s 0 1.0
+VREF ref_s 0 pwl(0 0 1u 1.0)
 RREF ref_s ref 50
 
 * ============================================================================
@@ -47,7 +50,7 @@ set num_threads=1
 save v(ph1) v(ph2) v(ph3) v(half) i(VDDA)
 
 * ---- short triggers every 1 us
-tran 0.2n 9u 0 1n
+tran 0.2n 9u 0 1n uic
 let vh = v(half)[length(v(half))-1]
 let n = length(v(ph2))
 let up2 = v(ph2) gt vh
@@ -92,7 +95,7 @@ end
 alterparam trig_width = 100u
 alterparam trig_period = 200u
 reset
-tran 0.2n 9u 0 1n
+tran 0.2n 9u 0 1n uic
 let vh = v(half)[length(v(half))-1]
 let n = length(v(ph2))
 let up2 = v(ph2) gt vh

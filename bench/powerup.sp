@@ -20,13 +20,13 @@ VDDA vdda 0 pulse(0 {vdd}  {t_vdda} {t_ramp} 1u 1 2)
 VDDL vddl 0 pulse(0 {vddl} {t_vddl} {t_ramp} 1u 1 2)
 
 * VREF rises with VDDA, as a bench reference on the tester's analog supply
-* does. Ahead of VDDA it would forward-bias the source junction of the
-* reference tie's PMOS (n-well at VDDA) and feed the macro through it.
+* does. The reference tie's well follows the higher of VREF and VDDA, so VREF
+* ahead of VDDA would not feed the macro either.
 VREFS vref_src 0 pulse(0 1.0 {t_vdda} {t_ramp} 1u 1 2)
 RREF  vref_src vref 50
 
-* VIN is present from the start, so the input gate's PMOS junction also
-* conducts into VDDA until VDDA rises.
+* VIN is present from the start. The VIN gate's well follows VIN while VDDA
+* is below it, so no junction conducts from VIN into VDDA.
 VINS vin_src 0 1.0
 RVIN vin_src vin 50
 VTS0 tsel0_src 0 0
@@ -48,12 +48,12 @@ CWFOUT fout 0 20f
 
 .control
 * The macro stays in power-down until VDDL is up, so VINT starts the loop
-* from near 0 V. The settle measurement needs ten settled periods after the
-* edge it reports, so 20 us after the second ramp leaves about 8 us for
+* from near 0 V. The settle measurement needs six settled periods after the
+* edge it reports, so 13 us after the second ramp leaves about 6 us for
 * settling at slow_cold, where the loop settles in about 4 us. A later
 * settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb) v(xdut.pdh)
-tran 0.5n 40u 0 2n
+tran 0.5n 33u 0 2n
 
 * start-up figures for the log
 meas tran vint_10us find v(xdut.vint) at=10u

@@ -24,9 +24,12 @@ RTS1 tsel1_src tsel1 50
 .ic v(xdut.vint)=1.06 v(xdut.vg)=0
 
 .control
-* The change is at 3 us; vfcmeasure.py settle reads the pulse train.
+* The change is at 3 us; vfcmeasure.py settle reads the pulse train. It
+* needs six settled periods after the edge it reports, so the 38.5 us record
+* reads a settling of up to 28 us at slow_cold, which settles in 25 us. A
+* later settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.vg)
-tran 0.5n 61u 0 2n uic
+tran 0.5n 38.5u 0 2n uic
 meas tran vint_park find v(xdut.vint) at=2.9u
 meas tran vg_park find v(xdut.vg) at=2.9u
 set wr_singlescale

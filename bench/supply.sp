@@ -30,16 +30,16 @@ CSFRM sfrm 0 10f
 * (doc/notes/36), and is averaged over one whole FOUT period from the second
 * FOUT rise. The first rise comes early, because the supply ramp lifts the
 * trim gates' charge onto VG. IDDL is averaged over one whole counter window
-* of 16 CLK cycles, from the CLK rise at 1.02 us, well after the reset at
-* 0.3 us.
+* of 16 CLK cycles, from the CLK rise at 0.62 us, three cycles after the
+* reset at 0.3 us, so that the window holds the same two FOUT rises.
 .control
 save i(vdda) i(vddl) v(fout)
-tran 0.5n 2.9u 0 2n uic
+tran 0.5n 2.4u 0 2n uic
 
 meas tran ta when v(fout)=0.6 rise=2
 meas tran tb when v(fout)=0.6 rise=3
 meas tran idda avg i(vdda) from=$&ta to=$&tb
-meas tran iddl avg i(vddl) from=1.02u to=2.62u
+meas tran iddl avg i(vddl) from=0.62u to=2.22u
 let idda_ua = -idda*1e6
 let iddl_ua = -iddl*1e6
 let idd_ua = idda_ua + iddl_ua

@@ -218,6 +218,63 @@ def read_windows(path):
     return windows
 
 
+def staircase_windows(t, level, lead, flat=1e-6, shortest=50e-9, merge=1e-3):
+    """Rows of (vin, t_start, t_stop) from a stepped input level.
+
+    A plateau is a run of samples that move by at most `flat` from one to the
+    next and that lasts at least `shortest`; plateaus within `merge` of each
+    other are one level. A step's time is where the level crosses the middle
+    of the two plateaus around it. Each window opens `lead` after a step (or
+    after the first sample) and closes at the next step (or at the last
+    sample), and its vin is the plateau's median level.
+    """
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if t.shape != level.shape or t.ndim != 1 or len(t) < 2:
+        raise MeasureError("time and level must be lists of equal length, 2 or more")
+    if not lead >= 0.0:
+        raise MeasureError(f"lead {lead:g} s is negative")
+
+    still = np.abs(np.diff(level)) <= flat
+    runs, first = [], 0
+    for index, joined in enumerate(still):
+        if not joined:
+            runs.append((first, index))
+            first = index + 1
+    runs.append((first, len(level) - 1))
+    runs = [(first, last) for first, last in runs if t[last] - t[first] >= shortest]
+    if not runs:
+        raise MeasureError("the level has no plateau")
+
+    plateaus = []
+    for first, last in runs:
+        value = float(np.median(level[first:last + 1]))
+        if plateaus and abs(value - plateaus[-1][2]) <= merge:
+            plateaus[-1] = (plateaus[-1][0], last, plateaus[-1][2])
+        else:
+            plateaus.append((first, last, value))
+
+    crossings = []
+    for (_, end, low), (begin, _, high) in zip(plateaus, plateaus[1:]):
+        middle = 0.5 * (low + high)
+        times, values = t[end:begin + 1], level[end:begin + 1]
+        passed = values >= middle if high > low else values <= middle
+        index = int(np.argmax(passed))
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = values[index - 1], values[index]
+        crossings.append(float(t0 + (middle - v0) * (t1 - t0) / (v1 - v0)))
+
+    starts = [float(t[0])] + crossings
+    stops = crossings + [float(t[-1])]
+    windows = []
+    for (_, _, value), t_start, t_stop in zip(plateaus, starts, stops):
+        if not t_stop > t_start + lead:
+            raise MeasureError(f"level {value:g} V lasts {t_stop - t_start:g} s, "
+                               f"not more than the lead of {lead:g} s")
+        windows.append((value, t_start + lead, t_stop))
+    return windows
+
+
 # -----------------------------------------------------------------------------
 # Commands
 # -----------------------------------------------------------------------------
@@ -231,9 +288,30 @@ def check_span(t, t_start, t_stop):
             f"window {t_start:g} to {t_stop:g} s is outside the waveform ({t[0]:g} to {t[-1]:g} s)")
 
 
-def measure_nl(data_path, windows_path, threshold, column=1, periods=3):
-    t, v = read_waveform(data_path, column)
-    windows = read_windows(windows_path)
+STEP_LEAD = 0.2e-6
+LEVEL_DIGITS = 6
+
+
+def measure_nl(data_path, windows_path, threshold, column=1, periods=3, level_column=None):
+    """Best-fit nonlinearity from fixed windows, or from the input level.
+
+    With no windows file the data must hold the input level in
+    `level_column`, and each step of it opens a window.
+    """
+    if windows_path is None:
+        if level_column is None:
+            raise MeasureError("neither a windows file nor a level column is given")
+        names, data = read_table(data_path)
+        for wanted in (column, level_column):
+            if wanted < 1 or len(names) < wanted + 1:
+                raise MeasureError(f"{data_path} has {len(names) - 1} value columns, "
+                                   f"column {wanted} asked")
+        t, v = data[:, 0], data[:, column]
+        windows = [(round(vin, LEVEL_DIGITS), start, stop) for vin, start, stop
+                   in staircase_windows(t, data[:, level_column], STEP_LEAD)]
+    else:
+        t, v = read_waveform(data_path, column)
+        windows = read_windows(windows_path)
     for _, t_start, t_stop in windows:
         check_span(t, t_start, t_stop)
     edges = rising_edges(t, v, threshold)
@@ -286,7 +364,10 @@ def main(argv=None):
 
     nl = commands.add_parser("nl", help="best-fit nonlinearity over input levels")
     nl.add_argument("data")
-    nl.add_argument("windows")
+    nl.add_argument("windows", nargs="?",
+                    help="CSV of vin,t_start,t_stop; without it the level column sets them")
+    nl.add_argument("--level-column", type=int, default=2,
+                    help="input level column after time, used when no windows file is given")
 
     freq = commands.add_parser("freq", help="mean frequency in one window")
     freq.add_argument("data")
@@ -311,7 +392,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "nl":
-            results = measure_nl(args.data, args.windows, args.threshold, args.column, args.periods)
+            results = measure_nl(args.data, args.windows, args.threshold, args.column,
+                                 args.periods, args.level_column)
         elif args.command == "settle":
             results = measure_settle(args.data, args.t_change, args.threshold, args.tol,
                                      args.column, args.tail)

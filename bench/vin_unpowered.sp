@@ -49,7 +49,11 @@ XCI4 vg vint cap_cmim w=57.7u l=57.7u
 CWVG vg 0 20f
 CWVI vint 0 20f
 
-.option method=gear reltol=1e-4
+* With every supply at 0 V most nodes have no DC path, and gmin and source
+* stepping failed at the start of several sweeps, which then ran from a
+* transient operating point. rshunt puts 10 pS on every node. It adds well
+* under 1 nA to the VIN current with VDDA off (10 uA allowed).
+.option method=gear reltol=1e-4 rshunt=1e11
 
 .control
 save v(vin) v(vdda) v(xsw.nwi) i(vins) i(vrefs)

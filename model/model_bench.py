@@ -119,6 +119,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--packet-vin", type=float, default=0.5)
     parser.add_argument("--code", type=int)
+    parser.add_argument("--fs-deck", default="model_fs", choices=["model_fs", "model_fs_long"],
+                        help="whole-circuit deck; model_fs_long is the long form for make short-compare")
     args = parser.parse_args(argv)
 
     env = environment()
@@ -128,7 +130,7 @@ def main(argv=None):
 
     # the whole circuit runs beside the parameter decks
     with ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(run_deck, "model_fs", run_dir, env)
+        whole = pool.submit(run_deck, args.fs_deck, run_dir, env)
         outputs = {name: run_deck(name, run_dir, env)
                    for name in ["model_rin", "model_dc", "model_noise", "model_comp",
                                 "model_packet"]}

@@ -256,6 +256,23 @@ def test_model_bench_failed_deck_fails(tmp_path, monkeypatch):
         model_bench.run_deck("broken", tmp_path, env)
 
 
+def test_model_bench_refuses_an_unknown_whole_circuit_deck():
+    import model_bench
+    with pytest.raises(SystemExit):
+        model_bench.main(["--fs-deck", "model_dc"])
+
+
+def test_model_bench_decks_read_three_periods_after_the_start():
+    # the short deck stops 7 us in, which holds the fourth rise after 1.5 us
+    # at 0.75 MHz; the long form reads the same periods from 3 us
+    root = Path(__file__).resolve().parents[1] / "bench" / "model"
+    short = (root / "model_fs.sp").read_text()
+    long = (root / "model_fs_long.sp").read_text()
+    assert "rise=4 td=1.5u" in short and "tran 0.5n 7u " in short
+    assert "rise=4 td=3u" in long and "tran 0.5n 8.5u " in long
+    assert 1.5e-6 + 4 / 0.75e6 < 7e-6 and 3e-6 + 4 / 0.75e6 < 8.5e-6
+
+
 # ---- trim code ---------------------------------------------------------------
 
 def test_parameters_carry_the_trim_code():

@@ -280,6 +280,18 @@ def test_settle_takes_last_period_off_either_way(early):
     assert settled == pytest.approx(22e-6 + 2.1e-6, abs=1e-12)
 
 
+@pytest.mark.parametrize("settled, tail, passes", [(6, 3, True), (5, 3, False), (6, 5, False)])
+def test_settle_needs_twice_the_tail_in_settled_periods(settled, tail, passes):
+    rises = np.array(recovery_rises(early=(1.2e-6, 0.9e-6), settled=settled))
+    if not passes:
+        with pytest.raises(vfcmeasure.MeasureError):
+            vfcmeasure.settle_time(rises, 2e-6, 1e-3, tail)
+        return
+    _, start, f = vfcmeasure.settle_time(rises, 2e-6, 1e-3, tail)
+    assert start == pytest.approx(22e-6 + 2.1e-6, abs=1e-12)
+    assert f == pytest.approx(1e6, rel=1e-9)
+
+
 def test_settle_ignores_edges_before_change():
     rises = np.array([0.5e-6, 1.0e-6, 1.5e-6] + recovery_rises())
     first, _, _ = vfcmeasure.settle_time(rises, 2e-6, 1e-3)
@@ -327,3 +339,112 @@ def test_settle_change_outside_waveform_fails():
     result = run_cli("settle", CASES / "pulses_1mhz.dat", 20e-6, "--threshold", 0.6,
                      "--tol", 1e-3)
     assert result.returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Windows from a stepped input level
+# -----------------------------------------------------------------------------
+
+def staircase_rows(levels, bump_vin, bump_hz, counted=5, edge=5e-9, start=0.3e-6):
+    """Pulse train whose level steps after every `counted` rises, as nl.sp does."""
+    rises, level_points, t = [], [(0.0, levels[0])], start
+    for index, vin in enumerate(levels):
+        frequency = 1e6 * vin + (bump_hz if np.isclose(vin, bump_vin) else 0.0)
+        for _ in range(counted):
+            t += 1.0 / frequency
+            rises.append(t)
+        if index + 1 < len(levels):
+            # the step starts 2.5 ns after the counted rise and takes `edge`
+            level_points += [(t + 2.5e-9, vin), (t + 2.5e-9 + edge, levels[index + 1])]
+    end = t + 200e-9
+    level_points.append((end, levels[-1]))
+
+    pulse = [(0.0, 0.0)] + pulse_rows(rises) + [(end, 0.0)]
+    times = sorted({row[0] for row in pulse} | {row[0] for row in level_points}
+                   | {point for first, _ in level_points[1:-1]
+                      for point in np.linspace(first, first + edge, 11)})
+    fout = np.interp(times, [row[0] for row in pulse], [row[1] for row in pulse])
+    level = np.interp(times, [row[0] for row in level_points], [row[1] for row in level_points])
+    return list(zip(times, fout, level)), level_points
+
+
+def test_staircase_windows_known_steps():
+    t = np.linspace(0.0, 10e-6, 10001)
+    level = (0.1 + 0.1 * np.clip((t - 3e-6) / 5e-9, 0, 1)
+             + 0.1 * np.clip((t - 6e-6) / 5e-9, 0, 1))
+    windows = vfcmeasure.staircase_windows(t, level, 0.2e-6)
+    assert [round(w[0], 6) for w in windows] == [0.1, 0.2, 0.3]
+    assert windows[0][1:] == pytest.approx((0.2e-6, 3.0025e-6), abs=1e-12)
+    assert windows[1][1:] == pytest.approx((3.2025e-6, 6.0025e-6), abs=1e-12)
+    assert windows[2][1:] == pytest.approx((6.2025e-6, 10e-6), abs=1e-12)
+
+
+def test_staircase_windows_falling_steps():
+    t = np.linspace(0.0, 10e-6, 10001)
+    level = 1.0 - 0.4 * np.clip((t - 4e-6) / 5e-9, 0, 1)
+    windows = vfcmeasure.staircase_windows(t, level, 0.2e-6)
+    assert [round(w[0], 6) for w in windows] == [1.0, 0.6]
+    assert windows[0][2] == pytest.approx(4.0025e-6, abs=1e-12)
+
+
+def test_staircase_windows_fine_samples_on_an_edge():
+    # 0.05 ps samples on the edge must not read as levels of their own
+    plateau_a = np.linspace(0.0, 2e-6, 201)
+    ramp = np.linspace(2e-6, 2e-6 + 5e-9, 100001)[1:]
+    plateau_b = np.linspace(2e-6 + 5e-9, 4e-6, 201)[1:]
+    t = np.concatenate([plateau_a, ramp, plateau_b])
+    level = 0.5 + 0.5 * np.clip((t - 2e-6) / 5e-9, 0, 1)
+    windows = vfcmeasure.staircase_windows(t, level, 0.2e-6)
+    assert [round(w[0], 6) for w in windows] == [0.5, 1.0]
+
+
+def test_staircase_windows_too_short_level_fails():
+    t = np.linspace(0.0, 1e-6, 1001)
+    level = 0.1 + 0.1 * np.clip((t - 0.1e-6) / 5e-9, 0, 1)
+    with pytest.raises(vfcmeasure.MeasureError):
+        vfcmeasure.staircase_windows(t, level, 0.2e-6)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_nl_command_from_level_column(tmp_path, descending):
+    levels = LEVELS[::-1] if descending else LEVELS
+    rows, _ = staircase_rows(levels, bump_vin=0.1, bump_hz=500.0)
+    data = tmp_path / "nl.dat"
+    write_wrdata(data, rows, names=("time", "v(fout)", "v(vin_src)"))
+
+    result = run_cli("nl", data, "--threshold", 0.6)
+    assert result.returncode == 0, result.stderr
+    values = parse_results(result.stdout)
+
+    for number, vin in enumerate(levels, start=1):
+        frequency = 1e6 * vin + (500.0 if np.isclose(vin, 0.1) else 0.0)
+        assert values[f"nlvin_{number:02d}"] == pytest.approx(vin)
+        assert values[f"nlf_{number:02d}"] == pytest.approx(frequency, rel=1e-8)
+    expected = 100.0 * 500.0 * (1.0 - leverage(LEVELS)[0]) / 1e6
+    assert values["nl_pct_fs"] == pytest.approx(expected, rel=1e-5)
+    assert values["nl_worst_vin"] == pytest.approx(0.1)
+
+
+def test_nl_command_four_rises_a_level_fails(tmp_path):
+    # one skipped rise and two periods left: too few
+    rows, _ = staircase_rows(LEVELS, bump_vin=0.1, bump_hz=0.0, counted=3)
+    data = tmp_path / "nl.dat"
+    write_wrdata(data, rows, names=("time", "v(fout)", "v(vin_src)"))
+    result = run_cli("nl", data, "--threshold", 0.6)
+    assert result.returncode != 0
+    assert "settled periods" in result.stderr
+
+
+def test_nl_command_without_full_scale_level_fails(tmp_path):
+    rows, _ = staircase_rows(LEVELS[:-1], bump_vin=0.1, bump_hz=0.0)
+    data = tmp_path / "nl.dat"
+    write_wrdata(data, rows, names=("time", "v(fout)", "v(vin_src)"))
+    result = run_cli("nl", data, "--threshold", 0.6)
+    assert result.returncode != 0
+    assert "vin = 1" in result.stderr
+
+
+def test_nl_command_without_level_column_fails():
+    result = run_cli("nl", CASES / "pulses_1mhz.dat", "--threshold", 0.6)
+    assert result.returncode != 0
+    assert "column 2" in result.stderr

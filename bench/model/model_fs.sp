@@ -35,17 +35,18 @@ CWFO  fout 0 20f
 .control
 set num_threads=1
 save v(vdda) v(fout) v(xdut.vg) v(xdut.xsw.s4g)
-tran 0.5n 8.5u 0 2n uic
+tran 0.5n 7u 0 2n uic
 
-* three periods from the first FOUT edge after 3 us
+* three periods from the first FOUT edge after 1.5 us, which at 0.75 to
+* 1.35 MHz is the second edge or a later one
 let ta = -1
 let tb = -1
-meas tran ta when v(fout)=0.5 rise=1 td=3u
-meas tran tb when v(fout)=0.5 rise=4 td=3u
+meas tran ta when v(fout)=0.5 rise=1 td=1.5u
+meas tran tb when v(fout)=0.5 rise=4 td=1.5u
 let vgop = -1
-meas tran vgop find v(xdut.vg) when v(xdut.xsw.s4g)=0.8 fall=2 td=3u
+meas tran vgop find v(xdut.vg) when v(xdut.xsw.s4g)=0.8 fall=2 td=1.5u
 meas tran vgavg avg v(xdut.vg) from=$&ta to=$&tb
-if (ta > 3u) & (tb > ta) & (vgop > -0.1)
+if (ta > 1.5u) & (tb > ta) & (vgop > -0.1)
   set numdgt=9
   let f_fs_mhz = 3/(tb - ta)/1e6
   let vg_open_fs_mv = vgop*1000
