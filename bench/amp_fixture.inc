@@ -23,7 +23,7 @@ XOSD  ib_os ib_os vload vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.
 
 * reference and switches, VIN selected
 RREF  vref_src vref 50
-XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
+XSW   vdda 0 vin vref x vg vint ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
 * amplifier, Rin and Cint as at the top level (vfc_rin from design/vfc.spice)
 XA    vamp 0 0 vg oa ib_amp ct cb vfc_amp

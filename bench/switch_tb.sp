@@ -20,7 +20,7 @@ VREF vref 0 1.0
 VIN vin 0 0
 IX x 0 10u
 VVG vg 0 0
-XSW vdda 0 vin vref x vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw 0 vdda vfc_switch
+XSW vdda 0 vin vref x vg vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw 0 vdda vfc_switch
 CCT ct 0 2.5p
 
 .control

@@ -280,6 +280,44 @@ def measure_settle(data_path, t_change, threshold, tol, column=1, tail=5):
     ]
 
 
+def measure_wakeup(data_path, t_start, threshold, tol, column=1, pd_column=2, tail=5):
+    t, v = read_waveform(data_path, column)
+    _, pd = read_waveform(data_path, pd_column)
+    check_span(t, t_start, t_start)
+
+    # power-down from the PD column: its first rise after t_start, then its fall
+    pd_rises = rising_edges(t, pd, threshold)
+    pd_rises = pd_rises[pd_rises > t_start]
+    if len(pd_rises) == 0:
+        raise MeasureError(f"PD does not rise after {t_start:g} s")
+    t_pd = float(pd_rises[0])
+    pd_falls = rising_edges(t, -pd, -threshold)
+    pd_falls = pd_falls[pd_falls > t_pd]
+    if len(pd_falls) == 0:
+        raise MeasureError(f"PD rises at {t_pd:g} s and is not released")
+    t_release = float(pd_falls[0])
+
+    edges = rising_edges(t, v, threshold)
+    if np.any((edges > t_pd) & (edges < t_release)):
+        raise MeasureError(f"output rises in power-down, {t_pd:g} to {t_release:g} s")
+
+    # the run before power-down must itself show settling
+    try:
+        _, _, f_before = settle_time(edges[edges < t_pd], t_start, tol, tail)
+    except MeasureError as error:
+        raise MeasureError(f"before power-down: {error}") from None
+    first, settled, f_after = settle_time(edges, t_release, tol, tail)
+    return [
+        ("t_pd_us",           t_pd * 1e6),
+        ("t_release_us",      t_release * 1e6),
+        ("f_before_hz",       f_before),
+        ("t_first_us",        (first - t_release) * 1e6),
+        ("t_settle_us",       (settled - t_release) * 1e6),
+        ("f_settled_hz",      f_after),
+        ("period_change_ppm", (f_before / f_after - 1.0) * 1e6),
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure VFC output frequency and nonlinearity.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -296,16 +334,25 @@ def main(argv=None):
     settle = commands.add_parser("settle", help="time for the period to settle after a change")
     settle.add_argument("data")
     settle.add_argument("t_change", type=float)
-    settle.add_argument("--tol", type=float, required=True,
-                        help="largest relative deviation of a settled period")
-    settle.add_argument("--tail", type=int, default=5,
-                        help="last periods whose mean is the settled period")
 
-    for command in (nl, freq, settle):
+    wakeup = commands.add_parser(
+        "wakeup", help="settling after power-down, and the settled period against the one before")
+    wakeup.add_argument("data")
+    wakeup.add_argument("t_start", type=float, help="start of the run read before power-down")
+    wakeup.add_argument("--pd-column", type=int, required=True,
+                        help="column of PD, counted from 1 like --column")
+
+    for command in (settle, wakeup):
+        command.add_argument("--tol", type=float, required=True,
+                             help="largest relative deviation of a settled period")
+        command.add_argument("--tail", type=int, default=5,
+                             help="last periods whose mean is the settled period")
+
+    for command in (nl, freq, settle, wakeup):
         command.add_argument("--threshold", type=float, required=True)
         command.add_argument("--column", type=int, default=1,
                              help="value column after time, counted from 1")
-        if command is not settle:
+        if command in (nl, freq):
             command.add_argument("--periods", type=int, default=3)
 
     args = parser.parse_args(argv)
@@ -315,6 +362,9 @@ def main(argv=None):
         elif args.command == "settle":
             results = measure_settle(args.data, args.t_change, args.threshold, args.tol,
                                      args.column, args.tail)
+        elif args.command == "wakeup":
+            results = measure_wakeup(args.data, args.t_start, args.threshold, args.tol,
+                                     args.column, args.pd_column, args.tail)
         else:
             results = measure_freq(args.data, args.t_start, args.t_stop, args.threshold,
                                    args.column, args.periods)

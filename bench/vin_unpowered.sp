@@ -38,7 +38,7 @@ RPDB pdb_src pdb 50
 XB   vdda 0 ib_amp ib_comp ib_os ib_sw pdh pdb vfc_bias
 XL2  ib_comp ib_comp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL3  ib_os ib_os vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSW  vdda 0 vin vref x vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw pdh pdb vfc_switch
+XSW  vdda 0 vin vref x vg vint ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw pdh pdb vfc_switch
 XRIN vdda tvl 0 x vg tvl 0 0 0 0 0 0 vfc_rin $ Rin at code 64, as at the top level
 VTRL tvl 0 {vddl} $ TRIM6 high, the other bits low
 XA   vdda 0 0 vg vint ib_amp ct cb vfc_amp

@@ -30,7 +30,7 @@ XLSUP VDDA VDDL VSS PD PDH PDB vfc_lsup
 XBIAS VDDA VSS IB_AMP IB_COMP IB_OS IB_SW PDH PDB vfc_bias
 
 * ---- input and integrator --------------------------------------------------
-XSW VDDA VSS VIN VREF X VG CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB_SW PDH PDB vfc_switch
+XSW VDDA VSS VIN VREF X VG VINT CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB_SW PDH PDB vfc_switch
 XRIN VDDA VDDL VSS X VG TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vfc_rin $ Rin, 395.7 kohm at code 64
 XAMP VDDA VSS VSS VG VINT IB_AMP CT CB vfc_amp
 XCI1 VG VINT cap_cmim w=57.7u l=57.7u $ Cint unit 1 of 4, 5 pF under the MIM.g area

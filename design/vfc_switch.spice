@@ -1,13 +1,40 @@
 * ============================================================================
 * vfc_switch.spice   packet switches, input mux and test ties
 * ============================================================================
-.subckt vfc_switch VDDA VSS VIN VREF X VG CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB PDH PDB
+.subckt vfc_switch VDDA VSS VIN VREF X VG VINT CT CB PH1 PH2 PH3 TSEL0 TSEL1 IB PDH PDB
 
 * ---- packet switches -------------------------------------------------------
 XS1 CT PH1 VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ S1, ~1 kohm, tau 2.5 ns with Cref
 XS2 CB PH1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ S2, ~0.5 kohm at 0 V
 XS3 CT PH3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ S3 hard close, R3 ~ 0.5 kohm
 XS4 CB S4G VG VSS sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ S4, R4 ~ 0.1 kohm < R3/5
+
+* ---- Cint reset ------------------------------------------------------------
+* Power-down shorts Cint instead of grounding VINT, which would carry the step
+* through Cint and pull VG below VSS until S4's junction conducts. XRSG holds
+* VG at VSS meanwhile, so the charge of VINT's own capacitance goes to ground.
+XRST VINT RSG VG VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 6 kohm at ss, -40 C (0.12 us with Cint), 0.8 pA off at ff, 85 C
+
+* The amplifier's bias is clamped as soon as PDB starts to fall, about 10 ns
+* before PDH rises, and its output NMOS then pulls VINT and VG down until its
+* gate has discharged. The reset is therefore switched from PDB, at a high
+* threshold.
+* After release the amplifier's output PMOS returns with the bias, 80 to 160 ns
+* before the gate of its output NMOS. The reset stays on until a copy of the
+* switch's bias current has emptied XCRD, so that VINT and VG are held while
+* the amplifier restarts and the delay follows its bias at every corner. XCRD
+* is charged in power-down rather than emptied, so power-up without PD sees no
+* reset and starts from the charge that Cint holds.
+XRDP RDL  PDB  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ charges XCRD in power-down
+XRDN RDL  NSD  VSS  VSS  sg13_hv_nmos w=0.5u l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ quarter copy of XND, about 1.25 uA
+XCRD RDL  VSS  cap_cmim w=20u l=20u $ about 0.6 pF: with 16u VG rose to 84 mV at slow_cold, where n1 needs 0.51 us
+XRIP RDD  RDL  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ minimum logic
+XRIN RDD  RDL  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ minimum logic
+XRGP RSG  PDB  VDDA VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ high threshold: trips as PDB starts to fall
+XRGQ RSG  RDD  VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ holds the reset until XCRD is empty
+XRGN RSG  PDB  RGM  VSS  sg13_hv_nmos w=0.5u l=4u    ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ weak pull-down raises the threshold
+XRGM RGM  RDD  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ stacked, XRGN still sets the pull-down
+XRSG VG   RSG  VSS  VSS  sg13_hv_nmos w=8u   l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2u held VG only to -90 mV at entry; 27 pA off at ff, 85 C with VG at 50 mV
 
 * ---- slope-limited top-plate sink -----------------------------------------
 * Cref's top plate is pulled down by about 30 uA while S4 already holds the

@@ -327,3 +327,123 @@ def test_settle_change_outside_waveform_fails():
     result = run_cli("settle", CASES / "pulses_1mhz.dat", 20e-6, "--threshold", 0.6,
                      "--tol", 1e-3)
     assert result.returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Wake-up after power-down
+# -----------------------------------------------------------------------------
+
+def wakeup_rises(before=1e-6, after=1e-6, t_pd=13.2e-6, t_release=16e-6):
+    """Settled run up to the packet PD cuts, none during it, recovery_rises after it."""
+    rises = list(np.arange(0.3e-6, t_pd, before))
+    burst = (0.5e-6,) * 6 + (0.9e-6,)
+    rises += recovery_rises(t_change=t_release, wait=0.4e-6, early=burst,
+                            period=after, settled=12)
+    return rises
+
+
+def write_wakeup(path, rises, t_pd=13.2e-6, t_release=16e-6):
+    # FOUT and PD on one time grid, PD switching in 1 ns; None leaves out that edge
+    fout = [(0.0, 0.0)] + pulse_rows(rises) + [(rises[-1] + 0.5e-6, 0.0)]
+    end = fout[-1][0]
+    if t_pd is None:
+        pd = [(0.0, 0.0), (end, 0.0)]
+    elif t_release is None:
+        pd = [(0.0, 0.0), (t_pd, 0.0), (t_pd + 1e-9, VDDL), (end, VDDL)]
+    else:
+        pd = [(0.0, 0.0), (t_pd, 0.0), (t_pd + 1e-9, VDDL),
+              (t_release, VDDL), (t_release + 1e-9, 0.0), (end, 0.0)]
+    time = np.unique([row[0] for row in fout + pd])
+    fout_v = np.interp(time, *zip(*fout))
+    pd_v = np.interp(time, *zip(*pd))
+    write_wrdata(path, list(zip(time, fout_v, pd_v)), names=("time", "v(fout)", "v(pd)"))
+
+
+def test_wakeup_known_answer(tmp_path):
+    data = tmp_path / "wakeup.dat"
+    write_wakeup(data, wakeup_rises(before=1e-6, after=1.0002e-6))
+
+    result = run_cli("wakeup", data, 1e-6, "--pd-column", 2, "--threshold", 0.6,
+                     "--tol", 1e-3)
+    assert result.returncode == 0, result.stderr
+    values = parse_results(result.stdout)
+    # PD crosses the threshold halfway through its 1 ns edges
+    assert values["t_pd_us"] == pytest.approx(13.2005, abs=1e-6)
+    assert values["t_release_us"] == pytest.approx(16.0005, abs=1e-6)
+    assert values["f_before_hz"] == pytest.approx(1e6, rel=1e-9)
+    assert values["f_settled_hz"] == pytest.approx(1e6 / 1.0002, rel=1e-9)
+    # first rise 0.4 us after release, then 3.9 us of burst before the first settled period
+    assert values["t_first_us"] == pytest.approx(0.4005, abs=1e-6)
+    assert values["t_settle_us"] == pytest.approx(4.3005, abs=1e-6)
+    assert values["period_change_ppm"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_wakeup_short_tail(tmp_path):
+    # two-period tail: four settled periods on each side are enough
+    data = tmp_path / "wakeup.dat"
+    rises = [t for t in wakeup_rises() if t > 7.5e-6]
+    write_wakeup(data, rises[:-8])
+    values = dict(vfcmeasure.measure_wakeup(data, 7e-6, 0.6, 1e-3, tail=2))
+    assert values["t_settle_us"] == pytest.approx(4.3005, abs=1e-6)
+    with pytest.raises(vfcmeasure.MeasureError):
+        vfcmeasure.measure_wakeup(data, 7e-6, 0.6, 1e-3, tail=3)
+
+
+@pytest.mark.parametrize("before, after, sign", [(1e-6, 0.9999e-6, -1), (0.9999e-6, 1e-6, 1)])
+def test_wakeup_period_change_sign(tmp_path, before, after, sign):
+    # a longer period after the wake-up reads positive, a shorter one negative
+    data = tmp_path / "wakeup.dat"
+    write_wakeup(data, wakeup_rises(before=before, after=after))
+    values = vfcmeasure.measure_wakeup(data, 1e-6, 0.6, 1e-3)
+    change = dict(values)["period_change_ppm"]
+    assert change == pytest.approx(sign * 100.0, rel=1e-3)
+
+
+def test_wakeup_rise_in_power_down_fails(tmp_path):
+    # FOUT must stay low while PD is high
+    data = tmp_path / "wakeup.dat"
+    write_wakeup(data, sorted(wakeup_rises() + [14.5e-6]))
+    with pytest.raises(vfcmeasure.MeasureError, match="in power-down"):
+        vfcmeasure.measure_wakeup(data, 1e-6, 0.6, 1e-3)
+
+
+def test_wakeup_unsettled_before_fails(tmp_path):
+    # four periods before power-down are too few to call the run settled
+    data = tmp_path / "wakeup.dat"
+    rises = [t for t in wakeup_rises() if t > 8.5e-6]
+    write_wakeup(data, rises)
+    with pytest.raises(vfcmeasure.MeasureError, match="before power-down"):
+        vfcmeasure.measure_wakeup(data, 1e-6, 0.6, 1e-3)
+
+
+@pytest.mark.parametrize("t_pd, t_release, message", [
+    (None, None, "does not rise"),
+    (13.2e-6, None, "not released"),
+])
+def test_wakeup_missing_pd_edge_fails(tmp_path, t_pd, t_release, message):
+    data = tmp_path / "wakeup.dat"
+    rises = [t for t in wakeup_rises() if not 13.2e-6 < t < 16e-6]
+    write_wakeup(data, rises, t_pd=t_pd, t_release=t_release)
+    result = run_cli("wakeup", data, 1e-6, "--pd-column", 2, "--threshold", 0.6,
+                     "--tol", 1e-3)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_wakeup_without_pd_column_fails(tmp_path):
+    data = tmp_path / "wakeup.dat"
+    write_wrdata(data, [(0.0, 0.0)] + pulse_rows(wakeup_rises()))
+    result = run_cli("wakeup", data, 1e-6, "--pd-column", 2, "--threshold", 0.6,
+                     "--tol", 1e-3)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["missing.dat", "garbled.dat", "short_row.dat"])
+def test_wakeup_bad_waveform_fails(name):
+    result = run_cli("wakeup", CASES / name, 1e-6, "--pd-column", 2, "--threshold", 0.6,
+                     "--tol", 1e-3)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("vfcmeasure: ")

@@ -12,7 +12,7 @@
 XB    vdda 0 ib_amp ib_comp ib_os ib_sw 0 vdda vfc_bias
 
 * ---- switches, VIN selected ------------------------------------------------
-XSW   vdda 0 vin vref x vg ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
+XSW   vdda 0 vin vref x vg vint ct cb ph1 ph2 ph3 0 0 ib_sw 0 vdda vfc_switch
 
 * ---- integrator ------------------------------------------------------------
 XA    vdda 0 0 vg vint ib_amp ct cb vfc_amp
