@@ -98,6 +98,28 @@ residual: build
 powerup-vddl-first:
 	signoff sim $(CONFIG) powerup --corner typ --at vddl_first=1 --out build/sim/powerup_vddl_first
 
+# VDDL stepped down to 0.3 V and up again in 5 us levels while the macro
+# converts at VIN = 1.0 V, at the three corners, on the schematic: the level
+# at which it powers down, the level at which it comes back, and IDDA and
+# FOUT at each level, written to build/vddl_steps/CORNER/table.md. Not a CI
+# bench, so it runs from a configuration written under build/.
+VDDL_STEPS_DIR    := build/vddl_steps
+VDDL_STEPS_CONFIG := $(VDDL_STEPS_DIR)/vfc_vddl_steps.toml
+VDDL_STEPS_POST   := python3 bench/vddlsteps.py $$SIGNOFF_DIR/vddl_steps.dat --step 5e-6 --count 29 --table $$SIGNOFF_DIR/table.md
+
+.PHONY: vddl-steps
+vddl-steps:
+	mkdir -p $(VDDL_STEPS_DIR)
+	printf 'include = "$(CONFIG)"\n' > $(VDDL_STEPS_CONFIG)
+	printf '[[bench]]\nname = "vddl_steps"\ndeck = "bench/vddl_steps.sp"\nminutes = 90\n' >> $(VDDL_STEPS_CONFIG)
+	printf 'post = "%s"\n' '$(VDDL_STEPS_POST)' >> $(VDDL_STEPS_CONFIG)
+	for corner in typ slow_cold fast_hot; do \
+	  signoff sim $(VDDL_STEPS_CONFIG) vddl_steps --corner $$corner --out $(VDDL_STEPS_DIR)/run_$$corner || exit 1; \
+	  table=$(VDDL_STEPS_DIR)/run_$$corner/spec/vddl_steps/$$corner/table.md; \
+	  test -s $$table || { echo "vddl_steps $$corner: no $$table"; exit 1; }; \
+	  mkdir -p $(VDDL_STEPS_DIR)/$$corner && cp $$table $(VDDL_STEPS_DIR)/$$corner/table.md; \
+	done
+
 # The loop restarted from the two states in which reltol=1e-3 runs stopped
 # (doc/notes/38). These decks are not CI benches, so they run from a
 # configuration written under build/.

@@ -56,31 +56,67 @@ XI0N T0B TSEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.6
 XI1P T1B TSEL1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
 XI1N T1B TSEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* input selected: TSEL = 00 and PDH low
-XNIP1 NI1    TSEL0 VDDA VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNIP2 NI2    TSEL1 NI1  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNIP3 SELIN  PDH   NI2  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNIN1 SELIN  TSEL0 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNIN2 SELIN  TSEL1 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNIN3 SELIN  PDH   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* ---- interlock -------------------------------------------------------------
+* Each tie's request is low while TSEL and PD ask for it, and its NMOS gate
+* rises only once both gates of the other two ties are off: their NMOS gates
+* low, and their PMOS gates high, read back through an inverter (SELINP,
+* SELREFP). TSEL and PD edges alike therefore break before they make.
+
+* input selected: TSEL = 00 and PD low
+XQIP1 REQINB T0B  VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQIP2 REQINB T1B  VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQIP3 REQINB PDB  VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQIN1 REQINB T0B  QI1  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XQIN2 QI1    T1B  QI2  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XQIN3 QI2    PDB  VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XNIP1 NI1    REQINB  VDDA VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series, 4u keeps the pull-up of one 1u device
+XNIP2 NI2    SELGND  NI1  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNIP3 NI3    SELREF  NI2  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNIP4 SELIN  SELREFP NI3  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNIN1 SELIN  REQINB  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNIN2 SELIN  SELGND  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNIN3 SELIN  SELREF  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNIN4 SELIN  SELREFP VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XSIP  SELINB SELIN NWI  NWI  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the VIN gate's well
 XSIN  SELINB SELIN VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XPIP  SELINP SELINB VDDA VDDA sg13_hv_pmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XPIN  SELINP SELINB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* reference selected: TSEL = 10 and PDH low
-XNRP1 NR1     TSEL0  VDDA VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNRP2 NR2     T1B    NR1  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNRP3 SELREF  PDH    NR2  VDDA sg13_hv_pmos w=3u   l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three in series, 3u keeps the pull-up of the NOR2 it replaces
-XNRN1 SELREF  TSEL0  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNRN2 SELREF  T1B    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
-XNRN3 SELREF  PDH    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+* reference selected: TSEL = 10 and PD low
+XQRP1 REQREFB T0B   VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQRP2 REQREFB TSEL1 VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQRP3 REQREFB PDB   VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XQRN1 REQREFB T0B   QR1  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XQRN2 QR1     TSEL1 QR2  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XQRN3 QR2     PDB   VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked
+XNRP1 NR1     REQREFB VDDA VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series, 4u keeps the pull-up of one 1u device
+XNRP2 NR2     SELGND  NR1  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNRP3 NR3     SELIN   NR2  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNRP4 SELREF  SELINP  NR3  VDDA sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four in series
+XNRN1 SELREF  REQREFB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNRN2 SELREF  SELGND  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNRN3 SELREF  SELIN   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNRN4 SELREF  SELINP  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 XSRP  SELREFB SELREF NWR  NWR  sg13_hv_pmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic, on the reference tie's well
 XSRN  SELREFB SELREF VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XPRP  SELREFP SELREFB VDDA VDDA sg13_hv_pmos w=1u  l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
+XPRN  SELREFP SELREFB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
-* ground selected: TSEL = 01 or 11, or PDH high
-XSGP  SELGND T0B VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XSGQ  SELGND PDB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic
-XSGN  SELGND T0B SGM  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked
-XSGM  SGM    PDB VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum: stacked
+* ground selected: TSEL = 01 or 11, or PD high
+XQGP1 QG1     TSEL0 VDDA VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two in series
+XQGP2 REQGNDB PDH   QG1  VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two in series
+XQGN1 REQGNDB TSEL0 VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XQGN2 REQGNDB PDH   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNGP1 NG1    REQGNDB VDDA VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five in series, the ground tie's gate is small
+XNGP2 NG2    SELIN   NG1  VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five in series
+XNGP3 NG3    SELINP  NG2  VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five in series
+XNGP4 NG4    SELREF  NG3  VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five in series
+XNGP5 SELGND SELREFP NG4  VDDA sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five in series
+XNGN1 SELGND REQGNDB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNGN2 SELGND SELIN   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNGN3 SELGND SELINP  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNGN4 SELGND SELREF  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
+XNGN5 SELGND SELREFP VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum logic
 
 * ---- switched wells --------------------------------------------------------
 * The PMOS of the VIN gate and of the reference tie sit in wells held at the
