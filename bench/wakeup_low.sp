@@ -8,7 +8,7 @@
 * and the reset discharges Cint from the .ic. PD falls at 2 us. A period is
 * 10 us here, so the deck holds no run before power-down, and the settle
 * measure takes the mean of the last two periods. Four settled periods after
-* the climb end near 51.5 us.
+* the climb end near 57 us, the climb taking up to 15 us.
 VINS vin_src 0 0.1
 RVIN vin_src vin 50
 VPDS pd_src 0 pwl(0 0 200n {vddl} 2u {vddl} 2.001u 0)
@@ -16,7 +16,7 @@ RPD  pd_src pd 50
 
 .control
 save v(vdda) v(pd) v(fout) v(xdut.pdh) v(xdut.vint) v(xdut.vg)
-tran 0.5n 52u 0 2n uic
+tran 0.5n 58u 0 2n uic
 
 * what is left of Cint's charge at release
 meas tran vint_end find v(xdut.vint) at=2u
