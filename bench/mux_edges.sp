@@ -48,6 +48,7 @@ VP1  ph1 0 0
 VP2  ph2 0 0
 VP3  ph3 0 0
 IIB  ib 0 5u
+* VINT is tied to the held VG, so the Cint reset between them carries nothing
 XSW  vdda 0 vin vref x vg vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib pdh pdb vfc_switch
 CCT  ct 0 2.5p
 XRIN vdda tvl 0 x vg tvl 0 0 0 0 0 0 vfc_rin $ Rin at code 64, as at the top level
