@@ -648,6 +648,31 @@ T_os ran from 259.6 ns (ss devices, bcs passives, fs) to 355.4 ns (ff devices,
 wcs passives), within 252 to 380 ns, and f_max was at least 1.905 MHz (ff
 devices, wcs passives), so both keep 5% of margin.
 
+The trim benches were run at the same crossings with ``make crossings
+CROSS_BENCHES="trim_chain trim"`` (schematic, commit 676f9c0, 2026-12-26),
+after Rin's fixed part was lengthened so that code 64 reads 1.000 MHz at typ
+(doc/notes/133). Before that change the largest step reached 0.6055% at the
+fast-cold crossing. The next table gives the trim's figures, and every one
+met its row.
+
+============== ====================== ======== ================ ======= ======= ==================
+Bench          Figure                 slow hot fast cold, 3.0 V ss, bcs ff, wcs Limit
+============== ====================== ======== ================ ======= ======= ==================
+trim_chain     step_max_pct           0.5778   0.5933           0.5812  0.5796  ≤ 0.6 %
+trim_chain     reversals              0        0                0       0       0
+trim_chain     ron_change_ohm         9.929    4.262            9.97    4.924   ≤ 20 ohm
+trim_chain     leak_pa                0.1574   0.002134         0.1579  0.1657  ≤ 100 pA
+trim_chain     r127_over_r64          1.266    1.268            1.267   1.267   –
+trim           f64_mhz                0.8216   1.251            1.247   0.8216  –
+trim           code                   22       123              122     22      –
+trim           f_trim_mhz             0.9994   1.000            1.001   0.9994  0.995 to 1.005 MHz
+trim           f_code0_mhz            1.127    1.717            1.711   1.128   ≥ 1 MHz
+trim           f_code127_mhz          0.6487   0.9865           0.9843  0.6485  ≤ 1 MHz
+============== ====================== ======== ================ ======= ======= ==================
+
+At the fast-cold crossing code 127 still reaches 0.9865 MHz, 1.4% below
+1.000 MHz, and the step stays 1.1% below its limit.
+
 14.3 Restart and the transfer bow
 ---------------------------------
 

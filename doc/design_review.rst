@@ -14,9 +14,10 @@ from the review of the plan for the power-down input, the gain trim and the
 drawn macro. R22 and R23 concern power-down, and R20, R21 and R24 the gain
 trim. All five are built.
 R25 to R30 come from a review of the signed-off macro's netlists, benches and
-sign-off, with a few short decks run beside them. R37 comes from a third
-review, of power-down as built and of the plan for drawing, and concerns the
-trim range. The table gives each failing case, its severity,
+sign-off, with a few short decks run beside them. R31 to R37 come from a
+third review, of power-down as built and of the plan for drawing. R31 to R33
+concern power-down and the input selection, R34 to R36 the benches and CI,
+and R37 the trim range. The table gives each failing case, its severity,
 the fix and the row or run that covers it. Rows are those of
 ``signoff/vfc.toml`` and its included limits.
 
@@ -301,15 +302,77 @@ the fix and the row or run that covers it. Rows are those of
        again (doc/notes/101). Both keep 5% margin at every corner and
        crossing.
      - ``make crossings``; os_pulse, os_fmax and packet_tos rows
+   * - R31
+     - serious
+     - Nothing holds VINT in power-down. It fell about 0.1 V in 20 us at
+       every corner, so a long power-down leaves it near 0 V, and the
+       restart took 7.1 us at typ against the 1.15 us that the wake-up row
+       reported after 2 us. Only leakage set that state.
+     - Power-down resets Cint through an NMOS from VINT to VG and clamps VG
+       to VSS, so both plates start from 0 V (doc/notes/140). Both stay on
+       for a delay after release, from a 0.6 pF capacitor that the bias
+       empties, until the amplifier has restarted, because an empty Cint
+       otherwise let VG rise to 0.7 V at release.
+     - wakeup_settle, wakeup_long_period, wakeup_long_vg_high and
+       wakeup_long_vg_low at every corner; wakeup_low_settle at typ
+   * - R32
+     - serious
+     - The PD shifter trips at VDDL 0.5 to 0.8 V over the corners with no
+       hysteresis, and draws 1 to 3 uA at the trip.
+     - A second pull-up branch (0.5/50 um) beside the 0.5/200 um device is
+       switched in by PDB while power-down is held, so the held pull-up is
+       five times the released one. The series split of the plan left a
+       node between two long channels that the gate charge drove far below
+       VSS (doc/notes/145). The inverter that reads PDX is 0.5/2 um, which
+       cut a 14 uA crowbar current just below the release (doc/notes/147).
+     - brownout_current at every corner; pd_release_high_vdda and
+       pd_release_vddl at slow_cold with VDDA at 3.6 V; ``make vddl-steps``
+   * - R33
+     - serious
+     - The input selection makes before it breaks. For a few ns after PD
+       rises the ground tie and the VIN gate or the reference tie are on
+       together, and a TSEL change from 10 to 00 puts VREF onto VIN through
+       about 200 ohm. Up to 2.7 pC was drawn from a pin at an edge.
+     - One interlock on the gate lines: each tie closes only once both
+       gates of the other two are open (doc/notes/146).
+     - the six mux rows at every corner (bench mux_edges)
+   * - R34
+     - minor
+     - comp_tb, oneshot_tb and vin_unpowered reached their operating point
+       only by ngspice's transient fallback, and comp_tb took 536 s at
+       slow_cold.
+     - comp_tb loads each comparator with the one-shot's input inverter,
+       oneshot_tb ramps every supply from 0 V, and vin_unpowered ties every
+       node to ground through 100 Gohm (doc/notes/151).
+     - the three benches' logs in the clean-clone run
+   * - R35
+     - minor
+     - Comments that the circuit outgrew: powerup.sp on forward-biased
+       wells, wakeup.sp counting PH2's fall apart from its rise, and R22's
+       cover naming the standby bench.
+     - Corrected. The wakeup bench counts PH2's fall from its own rise, as
+       fs does since R26.
+     - none
+   * - R36
+     - serious
+     - A clean-clone CI took 43.6 min on 8 cores, and 53 min once the trim
+       was in, with about 20,700 CPU seconds in the spec group.
+     - Records end a few periods after what their figures use, nl steps its
+       input on FOUT itself, and comp_tb runs without whole one-shots
+       (doc/notes/152). reltol 3e-4 stopped two runs and was not taken
+       (doc/notes/150).
+     - ``make short-compare``; the CI time in signoff/pending
    * - R37
      - serious
      - Code 64 is not the geometric centre of a linear chain. With
        R(127)/R(0) = 1.55 a fast part of 1.27 MHz at code 64 still reads
-       about 1.05 MHz at code 127.
-     - R(127)/R(0) is 1.754 and R(127)/R(64) 1.271, with a unit of 0.594%
-       of R(0).
-     - trim_range_fast and trim_range_slow at every corner; the crossings
-       are not run yet (signoff/pending)
+       about 1.05 MHz at code 127. With the trim as first built, the step
+       at code 0 reached 0.6055% at the fast-cold crossing.
+     - R(127)/R(0) is 1.739 with a unit of 1.703 kohm, and Rin's fixed
+       part is 2.1% longer, so that code 64 reads 1.000 MHz at typ and
+       both ends of the range keep about 1.3% (doc/notes/133).
+     - trim_range_fast, trim_range_slow and trim_step at every corner;
+       ``make crossings`` with the trim benches
 
 Runs
 ====

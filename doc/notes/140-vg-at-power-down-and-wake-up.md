@@ -99,7 +99,7 @@ Not run on C4: wakeup_low (which releases PD at 2 us and so also sees the hold),
 
 ## 140.5 Benches
 
-The wakeup bench converts at VIN = 1.0 V from 0.5 us, and a flip-flop armed at 5.6 us raises PD at the next FOUT rise, so that PD cuts a packet at every corner after at least five edges. PD falls at 8 us, 1.6 to 2.0 us later, when VINT - VG is below 0.15 mV at every corner. vfcmeasure.py wakeup finds PD's edges in the waveform, takes the settled period before power-down and after the wake-up from the last two periods of each run, and fails when the output rises in power-down. The deck ends at 21 us, 0.7 us after the fourth settled period at slow_cold. The wakeup_low bench releases PD at 2 us at VIN = 0.1 V and ends at 52 us, 0.6 us after its fourth settled period, and it runs at typ only (wakeup_low_settle 10.145 us). The next table gives the CPU time of one run of each deck on this machine, one thread a run.
+The wakeup bench converts at VIN = 1.0 V from 0.5 us, and a flip-flop armed at 5.6 us raises PD at the next FOUT rise, so that PD cuts a packet at every corner after at least five edges. PD falls at 8 us, 1.6 to 2.0 us later, when VINT - VG is below 0.15 mV at every corner. vfcmeasure.py wakeup finds PD's edges in the waveform, takes the settled period before power-down and after the wake-up from the last two periods of each run, and fails when the output rises in power-down. The deck ends at 21 us, 0.7 us after the fourth settled period at slow_cold. The wakeup_low bench releases PD at 2 us at VIN = 0.1 V and runs at typ only. Before C4 it ended at 52 us, 0.6 us after its fourth settled period (wakeup_low_settle 10.145 us). With C4's hold after release and the longer Rin of doc/notes/133 the first period after the climb began at 17.0 us and the run ended before the fourth settled period, so the measure could not call it settled. The deck now ends at 58 us, and a run of the merged design at typ gave 14.99 us (`signoff sim signoff/vfc.toml wakeup_low --corner typ`, schematic, extracted vfc_amp). The next table gives the CPU time of one run of each deck on this machine, one thread a run.
 
 | Deck | typ (s) | slow_cold (s) | fast_hot (s) |
 |---|---|---|---|
