@@ -34,6 +34,10 @@ IT3   0 oa3 dc 0 ac 0
 .nodeset v(vint1)=1.06 v(xf1.sv)=0 v(vg1)=0
 .nodeset v(vint2)=1.06 v(xf2.sv)=0 v(vg2)=0
 .nodeset v(vint3)=1.06 v(xf3.sv)=0 v(vg3)=0
+* the interlock of the input selection starts from VIN selected
+.nodeset v(xf1.xsw.selin)={vdd} v(xf1.xsw.selgnd)=0 v(xf1.xsw.selref)=0
+.nodeset v(xf2.xsw.selin)={vdd} v(xf2.xsw.selgnd)=0 v(xf2.xsw.selref)=0
+.nodeset v(xf3.xsw.selin)={vdd} v(xf3.xsw.selgnd)=0 v(xf3.xsw.selref)=0
 
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ CWFOUT fout 0 20f
 * settling at slow_cold, where the loop settles in about 4 us. A later
 * settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb) v(xdut.pdh)
-tran 0.5n 33u 0 2n
+tran 0.5n 36u 0 2n
 
 * start-up figures for the log
 meas tran vint_10us find v(xdut.vint) at=10u

@@ -12,7 +12,7 @@ serial port. The analog part runs on sg13_hv devices from VDDA (3.0 to 3.6 V),
 the output stage and the test counter from VDDL (1.08 to 1.32 V), over -40 to
 85 C. VREF (1.000 V) and the test clock come from the tester or the system.
 
-VIN drives a current through Rin (395.7 kohm at the default trim code, section 16)
+VIN drives a current through Rin (401.6 kohm at the default trim code, section 16)
 into the virtual ground VG of an
 integrator with Cint (four 5 pF cap_cmim). VINT ramps down until the comparator
 trips against VREF. The one-shot then dumps a packet of Cref x VREF (Cref
@@ -65,13 +65,16 @@ vfc_amp is also drawn (section 13).
        PH3 drivers
    * - vfc_switch
      - S1 to S4, a ramped top-plate sink, the S4 gate driver, the 44 um VIN
-       gate, and the test ties to VSS and VREF, the PMOS of the VIN gate and
-       the reference tie in wells switched to the higher of their pin and VDDA
+       gate, and the test ties to VSS and VREF behind one break-before-make
+       interlock, the PMOS of the VIN gate and the reference tie in wells
+       switched to the higher of their pin and VDDA, and the Cint reset and VG
+       clamp of power-down (section 15)
    * - vfc_ls
      - HV inverter on VDDL followed by a thin-oxide inverter
    * - vfc_lsup
      - power-down shifter from VDDL up to VDDA, ratioed so that a missing
-       VDDL asserts power-down (section 15)
+       VDDL asserts power-down, with hysteresis from a held pull-up
+       (section 15)
    * - vfc_trim
      - Rin's seven binary trim segments with their NMOS bypass gates, and
        seven cross-coupled TRIM up-shifters (section 16)
@@ -101,7 +104,7 @@ The macro ``vfc`` has the pins in the next table.
      - output stage and PD input supply
    * - VIN
      - 0 to 1.0 V
-     - input, 395.7 kohm to VG at code 64; up to 1.2 V keeps FOUT running
+     - input, 401.6 kohm to VG at code 64; up to 1.2 V keeps FOUT running
    * - VREF
      - 1.000 V
      - packet reference and comparator threshold
@@ -696,57 +699,146 @@ PD high powers the macro down. vfc_lsup shifts PD from VDDL up to VDDA as PDH
 and its complement PDB. vfc_bias then stops its start-up branch and clamps its
 core lines and its four output lines, so every mirror of the macro is off. The
 input mux selects the ground tie whatever TSEL is, so VIN sees only junction
-leakage and Cint keeps its charge. The one-shot's divider from VREF is opened
-at its foot, the comparator's output is held low, the one-shot is forced to its
-idle state (PH1 high, PH2 and PH3 low) from any point of a packet, S4's gate is
-pulled low, and FOUT is low. When PD falls, the reference starts as at power-up
-and the loop resumes from wherever VINT drifted.
+leakage. The one-shot's divider from VREF is opened at its foot, the
+comparator's output is held low, the one-shot is forced to its idle state (PH1
+high, PH2 and PH3 low) from any point of a packet, S4's gate is pulled low, and
+FOUT is low.
+
+Power-down also resets Cint. An NMOS from VINT to VG (0.5/1 um) shorts it, and
+an NMOS from VG to VSS (8/0.45 um) holds VG, so both plates settle at 0 V
+through Rin and the ground tie, to within 0.2 mV of each other in the 1.6 us
+that the wakeup bench holds power-down, whatever VINT held before. A
+long power-down therefore leaves the same state as a short one. Grounding VINT
+alone would carry the step through Cint and pull VG below VSS. Both devices
+turn on as PDB starts to fall, before the amplifier's bias is clamped, and they
+stay on after PD falls until the switch's bias current has emptied a 0.6 pF
+capacitor that power-down charged to VDDA, 0.54 us at fast_hot and 0.74 us at
+slow_cold. The amplifier restarts meanwhile with its output held at VG, which
+takes 0.19 to 0.53 us, so an empty Cint cannot let VG rise at release (doc/notes/140). The
+loop then climbs from the reset with packets at f_max and locks within the
+wake-up time below, at every input level.
 
 vfc_lsup is ratioed, not cross-coupled. A weak HV PMOS (0.5/200 um) pulls its
 internal node up, which asserts power-down, and an HV NMOS driven by NOT PD
 from a thin-oxide inverter on VDDL overrides it. A missing or collapsed VDDL
 therefore powers the macro down whatever VDDA does, and the macro stays in
-power-down at power-up until VDDL is up. The NMOS is sized against the PMOS at
-VDDA 3.6 V with VDDL 1.08 V and ss devices at -40 C, where it gives about 33
-times the pull-up's current. While PD is low the pull-up draws 39 to 162 nA
-from VDDA.
+power-down at power-up until VDDL is up. While power-down is held, PDB switches
+a second pull-up branch (0.5/50 um) in beside the first, so that the held
+pull-up is five times the released one. The trip therefore has hysteresis. The
+NMOS is sized against the held pull-up at VDDA 3.6 V with VDDL 1.08 V and ss
+devices at -40 C, where it gives about seven times its current, 4.8 uA
+(doc/notes/145). While PD is low the pull-up draws 39 to 162 nA from VDDA.
 
-The next table gives the power-down rows from ``.ci/run`` on a clean clone of
-commit b117964 with an empty HOME (2026-12-26, 3204 s on 8 cores). The first
-six come from transients of the whole macro, every analog block as
-transistors, and of the counter alone, and the last three from benches of the
-switches with the bias, the amplifier, Rin and Cint. The standby bench holds PD
-high from the supply ramp on with VIN at 1.0 V, and the test counter's leakage
-is a bench of its own, with CLK stopped after reset on its own VDDL supply.
-vddl_loss lets VDDL fall to 0 V over 100 ns while the macro converts with PD
-low, and reads IDDA 3 us later. The wakeup bench asserts PD with a FOUT rise,
-so that it cuts a packet, holds it for about 2 us and releases
-it, with VIN at 1.0 V throughout.
+The input selection is one interlock. Each of the VIN gate, the reference tie
+and the ground tie has a request from TSEL and PD, and its gate closes only once
+both gates of the other two are open, so TSEL and PD edges alike break before
+they make (doc/notes/146).
 
-===================================================== ======= ========= ========= =========
-Figure                                                Limit   typ       slow_cold fast_hot
-===================================================== ======= ========= ========= =========
-IDDA plus the macro's own IDDL, PD high, VIN at 1.0 V ≤ 1 uA  0.01192   0.006945  0.03643
-VIN current, PD high                                  ≤ 10 nA 0.0005283 1.658e-06 0.1115
-VREF current, PD high                                 ≤ 10 nA 0.05966   0.04843   0.2705
-Test counter on its own VDDL, CLK stopped             ≤ 5 uA  0.03755   0.002504  1.877
-IDDA 3 us after VDDL collapses, PD low                ≤ 1 uA  0.01868   0.01301   0.02841
-Wake-up, PD falling to every period within 0.1%       ≤ 50 us 1.217     1.287     0.3402
-VIN current, switches alone, PDH high mid-packet      ≤ 10 nA 0.0005205 2.228e-06 0.1098
-S4 open after PDH rises mid-packet                    ≤ 20 ns 1.459     1.315     1.584
-VIN current with VDDA at 0 V, VIN at 1.0 V            ≤ 10 uA 2.287e-05 5.447e-05 0.0004743
-===================================================== ======= ========= ========= =========
+15.1 Power-down rows
+--------------------
+
+The next table gives the power-down rows from the spec group of ``.ci/run`` on a clean clone of commit bcd1b91 with an empty HOME (2026-12-26). That run was stopped after the spec group, which failed the standby rows at slow_cold and the amplifier rows (section 18), so the standby rows are not in the table. The standby bench holds
+PD high from the supply ramp on with VIN at 1.0 V, and the test counter's
+leakage is a bench of its own, with CLK stopped after reset on its own VDDL
+supply. vddl_loss lets VDDL fall to 0 V over 100 ns while the macro converts
+with PD low, and reads IDDA 3 us later. brownout lets VDDL sag to 0.4 V with PD
+low. The wakeup bench converts at VIN = 1.0 V, raises PD with a FOUT rise, so
+that it cuts a packet, holds it for 1.6 to 2.0 us, which leaves less than 0.2 mV
+across Cint at every corner, and releases it. It reads the wake-up, the settled
+period after it against the one before power-down, and VG from PD rising to the
+end of the run. wakeup_low starts in power-down at VIN = 0.1 V and releases it
+at 2 us. These are transients of the whole macro, every analog block as
+transistors, and of the counter alone. The PD release at VDDA 3.6 V runs on
+vfc_lsup alone, and the last three rows on the switches with the bias, the
+amplifier, Rin and Cint.
+
+===================================================== =========== ========= ========= =========
+Figure                                                Limit       typ       slow_cold fast_hot
+===================================================== =========== ========= ========= =========
+IDDA 3 us after VDDL collapses, PD low (uA)           ≤ 1         0.01002   0.007299  0.01575
+IDDA with VDDL at 0.4 V, PD low (uA)                  ≤ 1         0.006587  0.0141    0.02585
+PD falling to PDH, VDDA 3.6 V (ns)                    ≤ 1000      –         130.3     –
+VDDL at which PDH falls, VDDA 3.6 V (V)               ≤ 1.0       –         0.8619    –
+Wake-up, PD falling to every period within 0.1% (us)  ≤ 50        7.137     6.904     6.656
+Period after the wake-up against before (ppm)         -100 to 100 2.951     -0.6505   -0.7498
+Highest VG from PD rising (mV)                        ≤ 50        18        14.8      15.94
+Lowest VG from PD rising (mV)                         ≥ -50       -38.16    -26.54    -49.51
+Wake-up at VIN = 0.1 V (us)                           ≤ 50        15.03     –         –
+VIN current, switches alone, PDH high mid-packet (nA) ≤ 10        0.0005301 2.997e-06 0.1117
+S4 open after PDH rises mid-packet (ns)               ≤ 20        1.443     1.295     1.574
+VIN current with VDDA at 0 V, VIN at 1.0 V (uA)       ≤ 10        0.0002432 0.001015  0.0007183
+Test counter on its own VDDL, CLK stopped (uA)        ≤ 5         0.03755   0.002504  1.877
+===================================================== =========== ========= ========= =========
+
+15.2 VDDL brown-out
+-------------------
+
+The next table gives the VDDL levels at which the macro powers down and comes
+back, from ``make vddl-steps`` (schematic, extracted vfc_amp, design of commit
+a5b2728, 2026-12-26). The run converts at VIN = 1.0 V with PD low and steps
+VDDL from 1.2 V down to 0.3 V and up again, in 50 mV levels of 5 us between
+0.9 and 0.4 V.
+
+================================================ ====== ========= ========
+Figure                                           typ    slow_cold fast_hot
+================================================ ====== ========= ========
+Lowest level at which the macro converts (V)     0.65   0.75      0.55
+Level at which it powers down, going down (V)    0.60   0.70      0.50
+Level at which it converts again, going up (V)   0.75   0.80      0.70
+IDDA while converting (uA)                       166    121       229
+Highest IDDA in power-down (uA)                  0.50   0.28      1.67
+================================================ ====== ========= ========
+
+Between its trip level and 1.08 V the macro converts normally, with the same
+full scale and IDDA as at 1.2 V. Below the trip it is powered down and draws
+less than 2 uA from VDDA, the most just below the level at which it comes back,
+where the held pull-up meets the NMOS and the inverter that reads them conducts
+for a moment (doc/notes/147). The logic of the system, and the test counter,
+need VDDL within 1.08 to 1.32 V in any case.
+
+15.3 Input selection at PD and TSEL edges
+-----------------------------------------
+
+The mux_edges bench holds vfc_switch, vfc_lsup and Rin at code 64 with VG at
+0 V, as the converting loop holds it, VIN at 0.5 V and VREF at 1.0 V, each
+behind 50 ohm. It steps TSEL and PD through every edge and reads the charge
+drawn from each pin, positive out of the pin, with the settled current before
+and after taken off. The next table gives the edges at which a closed tie
+opens, before the interlock (design of commit 975068d) and after it, from the
+runs of doc/notes/146 (schematic, 2026-12-26), at typ, slow_cold and fast_hot.
+
+========================= ==== ==================== ===================
+Edge                      Pin  Before (pC)          After (pC)
+========================= ==== ==================== ===================
+TSEL 00 to 01             VIN  1.76 / 1.69 / 1.85   0.21 / 0.17 / 0.26
+TSEL 00 to 10             VIN  -1.64 / -0.97 / -2.17 0.21 / 0.17 / 0.26
+TSEL 00 to 10             VREF 1.77 / 1.11 / 2.30   -0.08 / -0.03 / -0.12
+TSEL 10 to 00             VREF 0.53 / 0.14 / 1.04   0.16 / 0.12 / 0.20
+TSEL 10 to 01             VREF 1.24 / 1.08 / 1.34   0.16 / 0.12 / 0.20
+PD rising at TSEL 00      VIN  1.83 / 2.41 / 1.08   0.22 / 0.17 / 0.26
+PD rising at TSEL 10      VREF 2.09 / 2.73 / 1.01   0.17 / 0.12 / 0.22
+========================= ==== ==================== ===================
+
+Before, the peak currents reached 2.2 mA. After, a pin gives up only the gate
+charge of the tie that opens, at most 0.34 pC for the 44 um NMOS, with peaks
+of about 0.2 mA, and the six rows of section 4 hold each opening edge to
+0.35 pC at every corner. The rest of the charge at the edges where a tie
+closes, up to 0.55 mA peak, is X's capacitance taking the new level.
+
+15.4 Shifter delays
+-------------------
 
 The delays of vfc_lsup come from bench/lsup_tb.sp (schematic, design of
-commit d628553, 2026-12-26), with the clamps' gates as its load. They are given
-in the next table.
+commit a5b2728, 2026-12-26), with the clamps' gates as its load. They are given
+in the next table. The slower inverter that reads PDX (doc/notes/147) adds a
+few tens of nanoseconds to each.
 
 ==================================================== ========= === ========
 Delay (ns)                                           slow_cold typ fast_hot
 ==================================================== ========= === ========
-PD rising to PDH at half of VDDA                     75        78  88
-PD falling to PDH at half of VDDA                    86        54  41
-VDDL falling through half its level to PDH rising    183       177 181
+PD rising to PDH at half of VDDA                     126       126 124
+PD falling to PDH at half of VDDA                    116       76  58
+VDDL falling through half its level to PDH rising    243       228 218
 ==================================================== ========= === ========
 
 While PD is high, FOUT is low and the test counter counts nothing. The counter
@@ -757,7 +849,7 @@ two words, as after any change of TSEL or WSEL (section 12).
 =============
 
 TRIM[6:0] sets Rin, and with it the full-scale frequency. Rin is a chain from
-X to VG. Its fixed part, 268.5 kohm of rppd and 17.7 kohm of rhigh, sits at X,
+X to VG. Its fixed part, 274.0 kohm of rppd and 18.1 kohm of rhigh, sits at X,
 and vfc_trim holds seven binary segments of 1.703 kohm units at VG, segment 0
 next to VG. TRIMk high puts segment k into the chain, and TRIMk low bypasses
 it through an HV NMOS of 20/0.45 um. Each segment also holds one gate's
@@ -767,10 +859,13 @@ on-resistance (70 ohm at typ), so Rin rises by one unit a code,
 
    R_{in}(code) = R(0) + code \times unit
 
-with R(0) = 286.7 kohm and the unit 1.703 kohm (0.594% of R(0)) at typ, 27 C.
-Code 64 gives 395.7 kohm, the Rin of the design before the trim, and is the
+with R(0) = 292.6 kohm and the unit 1.703 kohm (0.582% of R(0)) at typ, 27 C.
+Code 64 gives 401.6 kohm, so that it reads 1.000 MHz at typ, and is the
 untrimmed part at which every row of section 4 is met. Code 127 gives
-503.0 kohm, 1.754 times R(0), so a higher code gives a lower full scale.
+508.9 kohm, 1.739 times R(0), so a higher code gives a lower full scale. The
+fixed part was 2.1% shorter at first, with code 64 at the Rin of the design
+before the trim (395.7 kohm, 1.0149 MHz at typ), and the step at code 0 then
+reached 0.6055% at the fast-cold crossing (doc/notes/133).
 The next table gives Rin by DC at VIN = 1.0 V at typ, 27 C, and the full scale
 that follows relative to code 64, from the trim_chain run of ``.ci/run`` on
 commit b117964. The ratios hold within 0.02% at slow_cold and fast_hot.
@@ -843,10 +938,11 @@ Picked code                                      67     24        125
 Trimmed full scale (MHz)          0.995 to 1.005 1.0019 1.0022    0.9986
 ================================= ============== ====== ========= ========
 
-The largest step is the step from code 0 to 1, one unit over R(0), and it sits
-close to its limit by design, because the range asks for R(127)/R(64) of at
-least 1.27, which needs a unit of at least 0.5906% of R(0). A fast part at the
-edge of the range, such as fast_hot, picks a code near 127.
+The largest step is the step from code 0 to 1, one unit over R(0). The range
+and the step pull the unit in opposite directions: code 127 must bring the
+fastest part to 1.000 MHz, which sets the unit's share of R(64), and the step
+is the unit over R(0) = R(64) - 64 units. With code 64 at 1.000 MHz at typ,
+both ends keep about 1.3% at the worst crossing (section 14.2).
 
 16.2 Drift before and after compensation
 ----------------------------------------
@@ -982,9 +1078,8 @@ done or not run.
 - The whole-circuit agreement of the counter was run at typ only. Edges at
   every phase of the window were run on the counter alone.
 - Whether a VREF source above 50 ohm bends the transfer curve was not run.
-- The macro has no offset trim. The gain trim's segments were run at the
-  corners only, without mismatch, and the trim range was not run at the
-  crossings.
+- The macro has no offset trim. The gain trim's segments were run without
+  mismatch, at the corners and, outside CI, at the crossings.
 - The chain's drift still spreads with the resistor corners (section 16), so
   a part trimmed at one temperature keeps up to 23 ppm/K (trim_tempco).
 - At the start of every whole-circuit run the supply ramp lifts the trim
@@ -994,11 +1089,26 @@ done or not run.
   VDDA, so a step on VDDA during a packet moves the end of the dump. No bench
   covers a supply step, and the whole-circuit fixture ramps its supplies over
   200 ns because a 50 ns ramp stopped the solver (doc/notes/103).
-- The wake-up bench holds PD for about 2 us. A longer power-down lets VINT
-  drift further, and was not run.
+- Power-down resets Cint, so a longer power-down than the wakeup bench's
+  1.6 to 2.0 us leaves the same state, but none was run.
+- The PD shifter's long pull-up channels are modelled quasi-statically. With
+  the kit's non-quasi-static option (rfmode=1) the shifter alone asserted
+  power-down 1.5 to 1.7 us after a 50 ns ramp of every supply, against 0.12
+  to 0.14 us, and the design before the hysteresis behaved alike
+  (doc/notes/145). No bench runs that option.
 - Thin margins: the counter's hold slack at the fast corner (about 0.1 ns,
   which is the flow's hold margin).
-- ``.ci/run`` took 3204 s on 8 cores on commit b117964, above the 30 minutes
-  that it aims at, and its spec group's runs add up to about 20,600 s.
-- Thin margins of the trim: the largest step is 0.5978% at slow_cold against
-  0.6%, and a fast_hot part picks code 125 of 127.
+- The last ``.ci/run`` on a clean clone (commit bcd1b91, 2026-12-26) was
+  stopped after its spec group, which took 2429 s on 8 cores and about
+  17,200 CPU s of ngspice, far above the 30 minutes that CI aims at. The
+  spec group failed. standby stopped with "Timestep too small" at slow_cold
+  47 ns into the supply ramp, amp_ac's operating point failed at typ,
+  amp_offset gave no figure in 38 of its 50 samples, the model bench failed at
+  typ, and powerup's 33 us record ended before its last settled periods at
+  slow_cold. amp_ac and amp_offset start from the interlock's state since
+  (amp_ac met both rows at typ after it, amp_offset still failed in 5 of 8
+  samples), and powerup runs 36 us. The faults and vfc_amp.toml were not
+  run, and none of this has a clean-clone run yet.
+- Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
+  about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset
+  lets go 1.4 times later than the amplifier needs (doc/notes/140).

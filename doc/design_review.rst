@@ -515,8 +515,48 @@ R30
   us) gave T_os from 259.6 ns (ss devices, bcs passives) to 355.4 ns (ff
   devices, wcs passives) and f_max of 1.905 MHz or more. In the sign-off
   os_pulse ran from 271.8 to 334.4 ns and os_fmax was at least 1.999 MHz.
+R31
+  From the spec group of ``.ci/run`` on a clean clone of commit bcd1b91
+  (2026-12-26): wakeup_settle 7.137, 6.904 and 6.656 us at typ, slow_cold and
+  fast_hot after a power-down of 1.6 to 2.0 us that leaves less than 0.2 mV
+  across Cint; wakeup_long_period +2.95, -0.65 and -0.75 ppm;
+  wakeup_long_vg_high 18.0, 14.8 and 15.9 mV; wakeup_long_vg_low -38.2,
+  -26.5 and -49.5 mV; wakeup_low_settle 15.03 us at typ. Without the hold
+  after release VG reached 604 to 706 mV, and a hold-off of the first packet
+  did not lower it (doc/notes/140, attempts A1 to C4).
+R32
+  Same run: brownout_current 0.0066, 0.0141 and 0.0258 uA; pd_release_high_vdda
+  130.3 ns and pd_release_vddl 0.862 V at slow_cold with VDDA at 3.6 V.
+  ``make vddl-steps`` (schematic, design of commit a5b2728) powered the macro
+  down at VDDL 0.60, 0.70 and 0.50 V going down and back up at 0.75, 0.80
+  and 0.70 V, with at most 1.67 uA from VDDA in power-down.
+R33
+  Same run: the six mux rows from 0.12 to 0.26 pC at every corner. Before the
+  interlock (design of commit 975068d) the same edges drew up to 2.73 pC with
+  peaks up to 2.2 mA (doc/notes/146).
+R34
+  In the run of bcd1b91 comp_tb took 4 to 11 CPU s a corner, against 315 to
+  537 s. Its logs, oneshot_tb's and vin_unpowered's show no transient
+  operating point. The merged interlock then made the operating points of
+  amp_ac and amp_offset fail (datasheet section 18), which is open.
+R35
+  Read: bench/powerup.sp, bench/wakeup.sp and the R22 line above.
+R36
+  The spec group of bcd1b91 took 2429 s on 8 cores and about 17,200 CPU s of
+  ngspice (sampled from /proc during the run), against 2615 s and about
+  20,600 s on commit 5671804, with more rows now. nl took 3183 CPU s in all
+  (1159 at slow_cold), powerup 1974, wakeup 1325, model 1143, tempco 1140,
+  testmode 1128, supply 872, transfer 859, fs 847 and recovery 839.
+  ``make short-compare`` ran the long forms of nl at typ and of fs at typ and
+  slow_cold, and the short forms at every corner, on the design of commit
+  975068d, and every figure stayed within its tolerance (doc/notes/152).
+  The short forms were also compared with the long forms' figures in the
+  clean-clone CI of commit 5671804, all 117 within tolerance. CI stays above
+  30 minutes (signoff/pending).
 R37
-  trim_range_slow: 1.4007, 1.1454 and 1.7402 MHz at code 0; trim_range_fast:
-  0.7984, 0.6529 and 0.9918 MHz at code 127 (typ, slow_cold, fast_hot), from
-  full scales at code 64 of 1.0149, 0.8298 and 1.2609 MHz. R(127)/R(0) is
-  1.7544 at every corner by DC. The crossings were not run.
+  ``make crossings CROSS_BENCHES="trim_chain trim"`` on commit 676f9c0
+  (schematic): largest step 0.5778 to 0.5933%, code 127 at most 0.9865 MHz
+  and code 0 at least 1.127 MHz at the four crossings. The run of bcd1b91:
+  trim_step 0.5836, 0.5857 and 0.5821%; trim_range_slow 1.3725, 1.1223 and
+  1.7051 MHz; trim_range_fast 0.7891, 0.6453 and 0.9803 MHz; full_scale at
+  code 64 1.0000, 0.8177 and 1.2424 MHz.

@@ -9,7 +9,7 @@ port. The analog part runs on sg13_hv devices from VDDA (3.0 to 3.6 V), the outp
 stage and the test counter on VDDL (1.08 to 1.32 V), over -40 to 85 C. VREF
 (1.000 V) and the test clock come from the bench.
 
-VIN drives a current through Rin (396 kohm at the default trim code) into the virtual ground VG of an
+VIN drives a current through Rin (402 kohm at the default trim code) into the virtual ground VG of an
 integrator with Cint (four 5 pF cap_cmim). VINT ramps down until the comparator trips
 against VREF. The one-shot then dumps a packet of Cref x VREF (2.5 pF) into VG, which
 lifts VINT back above the threshold. Charge balance sets
@@ -51,9 +51,9 @@ also drawn (datasheet, section 13).
 | vfc_amp | PMOS pair with body at VDDA, NMOS mirror, common-source second stage, Cc 1 pF, Rz, Cref as four 0.625 pF units |
 | vfc_comp | two-stage continuous-time comparator, about 20 mV of hysteresis with 2 mV sigma under mismatch |
 | vfc_oneshot | rppd timer on cap_cmim and PMOS gate oxide against 0.6 and 0.35 of VREF, hold-off, PH1/PH2/PH3 drivers with gaps timed from the bias |
-| vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF, fail-safe wells for the VIN gate and the reference tie |
+| vfc_switch | S1 to S4, ramped top-plate sink, S4 gate driver, 44 um VIN gate, ties to VSS and VREF with a break-before-make interlock, fail-safe wells for the VIN gate and the reference tie, Cint reset and VG clamp in power-down, held after release by a bias-timed delay |
 | vfc_ls | HV inverter on VDDL followed by a thin-oxide inverter |
-| vfc_lsup | power-down shifter from VDDL up to VDDA, ratioed, asserting power-down when VDDL is missing |
+| vfc_lsup | power-down shifter from VDDL up to VDDA, ratioed, asserting power-down when VDDL is missing, with a held pull-up five times the released one for hysteresis |
 | vfc_trim | seven binary segments of Rin with NMOS bypass gates, seven cross-coupled TRIM up-shifters |
 | vfc | the leaves, Rin's fixed part, Cint and wire loads |
 | vfc_counter | rtl/vfc_counter.sv, the test counter on sg13g2_stdcell |
@@ -65,7 +65,7 @@ The macro has the pins in the next table.
 | VDDA | 3.0 to 3.6 V | analog supply |
 | VSS | 0 V | ground and substrate |
 | VDDL | 1.08 to 1.32 V | output stage and power-down input supply |
-| VIN | 0 to 1.0 V | input, 396 kohm to VG at code 64; up to 1.2 V keeps FOUT running |
+| VIN | 0 to 1.0 V | input, 402 kohm to VG at code 64; up to 1.2 V keeps FOUT running |
 | VREF | 1.000 V | packet reference and comparator threshold |
 | TSEL[1:0] | VDDA CMOS | 00 VIN, 01 input tied to VSS, 10 input tied to VREF, 11 as 01 |
 | PD | VDDL CMOS | high: power-down, every analog current off, input tied to VSS, FOUT low; a missing VDDL also powers down |
@@ -74,8 +74,13 @@ The macro has the pins in the next table.
 
 PD high powers the macro down. vfc_bias clamps every mirror off, the input is
 tied to VSS whatever TSEL is, the one-shot's divider is opened and the loop is
-held idle with FOUT low. vfc_lsup, which shifts PD up to VDDA, is ratioed, so a
-missing VDDL also powers the macro down. The PMOS of the VIN gate and of the
+held idle with FOUT low. Cint is shorted and VG held at VSS, so every wake-up
+starts from the same state however long the power-down, and both stay so after
+release until the amplifier has restarted. vfc_lsup, which shifts PD up to
+VDDA, is ratioed, so a missing VDDL also powers the macro down, and its held
+pull-up is five times its released one, which gives the VDDL trip about 0.1 to
+0.2 V of hysteresis. The input selection is one interlock, so that TSEL and PD
+edges open one tie before they close the next. The PMOS of the VIN gate and of the
 reference tie sit in wells switched to the higher of their pin and VDDA, so an
 input that is driven before VDDA rises draws below 0.5 nA at 1.0 V, and at most
 46 nA while VDDA ramps past it (datasheet, sections 15 and 17).
@@ -85,9 +90,10 @@ the resistance in every part, which cancels the drift that rppd alone gave
 (-152 ppm/K at typ). Its fixed part sits at X, and seven binary segments of
 1.703 kohm units sit at VG, each bypassed by an NMOS gate that an up-shifter
 drives from TRIMk. TRIMk high puts segment k into the chain, so Rin rises by
-one unit a code, from 286.7 kohm at code 0 through 395.7 kohm at code 64 to
-503.0 kohm at code 127 (typ, by DC). A part that reads from 0.82 to 1.27 MHz at
-code 64 can therefore be brought to 1.000 MHz. The datasheet (section 16) gives
+one unit a code, from 292.6 kohm at code 0 through 401.6 kohm at code 64 to
+508.9 kohm at code 127 (typ, by DC), so that code 64 reads 1.000 MHz at typ. A
+part that reads from 0.73 to 1.26 MHz at code 64 can therefore be brought to
+1.000 MHz. The datasheet (section 16) gives
 the tester's procedure.
 
 ## 2. Results
@@ -97,8 +103,20 @@ corner with its source, the plots, the error model and the noise estimate, the
 test mode with the tester procedure, the layout and what is not yet done. This
 section keeps the rows of the specification.
 
+The design has changed since the last clean-clone run that passed. A run of
+commit bcd1b91 (2026-12-26), with the Cint reset, the shifter's hysteresis, the
+interlocked input selection, the shorter records and Rin's longer fixed part
+(code 64 now reads 1.000 MHz at typ), was stopped after its spec group, which
+failed. standby stopped at slow_cold with "Timestep too small", the operating
+points of amp_ac and amp_offset failed, the model bench failed at typ, and
+powerup's record was too short at slow_cold. signoff/pending lists them with
+what has been mended since. The spec group took 2429 s on 8 cores and about
+17,200 CPU s, so CI is still far above 30 minutes. Its new rows were met at
+every corner and are given in the datasheet, section 15.
+
 The next table comes from `.ci/run` on a clean clone of commit b117964 with an
-empty HOME, made on 2026-12-26 (3204 s on 8 cores). It ran `signoff run` on
+empty HOME, made on 2026-12-26 (3204 s on 8 cores), on the design before those
+changes. It ran `signoff run` on
 signoff/vfc.toml and signoff/vfc_amp.toml. vfc_amp was simulated as its extracted
 layout (capacitance only) in every bench that contains it, and the other blocks as
 their SPICE netlists with estimated wire loads. signoff nevertheless labels every
@@ -262,7 +280,9 @@ The next table lists the single benches and the runs that CI does not make.
 | `make nl-codes` | nl at trim codes 0 and 127 at the three corners (about half an hour of CPU a run) |
 | `make chain-check` | Rin's chain and its two resistor materials alone: tempco, voltage coefficient, noise, at the three corners |
 | `make trim-compare` | the short full-scale deck of the trim benches against fs at the three corners |
-| `make crossings` | each block's shortest bench and fs at the four crossings, table in build/crossings/table.md |
+| `make crossings` | each block's shortest bench, fs and the trim benches at the four crossings, table in build/crossings/table.md |
+| `make short-compare` | each shortened deck against its long form (bench/long/, bench/nl_long.sp) at its corners, table in build/short_compare/table.md |
+| `make vddl-steps` | VDDL stepped down and up while converting at the three corners: the levels at which the macro powers down and comes back |
 | `make residual` | the terms of the transfer bow at the three corners |
 | `make stuck` | the loop restarted from the states where loose-tolerance runs stopped |
 | `make powerup-vddl-first` | the power-up bench at typ with VDDL ahead of VDDA |

@@ -20,7 +20,7 @@ Records were cut to what their figures use, and each cut deck is compared with i
 | testmode | 22 us | 17.5 us |
 | supply | 2.9 us | 2.4 us, IDDL window from 0.62 us |
 | recovery | 61 us, ten settled periods | 38.5 us, six settled periods |
-| powerup | 40 us, ten settled periods | 33 us, six settled periods |
+| powerup | 40 us, ten settled periods | 36 us, six settled periods |
 | comp_tb | two one-shots as loads | the one-shot's input inverter as load |
 | model_fs | 8.5 us, periods from 3 us | 7 us, periods from 1.5 us |
 
@@ -45,3 +45,7 @@ The first short runs of `make short-compare` (design of commit 975068d, schemati
 | comp_tb | typ, slow_cold, fast_hot | 315, 537, 340 | 5, 5, 5 |
 
 With every other bench as before, the spec group comes to about 14,300 CPU s against 20,700, still well above the 10,000 CPU s of the budget, so `.ci/run` still exceeds 30 minutes on 8 cores. The remaining levers are a larger maximum step between packets, which stopped runs before (doc/notes/30) and saved 28% at 5 ns on a deck held at 0.1 V, the wakeup bench (20 us for a settling of at most 1.3 us), and the test counter's transistors in supply.
+
+## 152.5 Powerup at slow_cold after the merge
+
+In the clean-clone run of commit bcd1b91 (2026-12-26), with Rin 2.1% longer (doc/notes/133) and the PD shifter's slower edges (doc/notes/145 and 147), powerup at slow_cold settled at 25.93 us and its 33 us record ended before six settled periods, so the measure gave no figure. The record is now 36 us.
