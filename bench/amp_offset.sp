@@ -14,8 +14,6 @@ VREF  vref_src 0 1.0
 
 XF    vdda vdda vdda vref_src work vg vint vint vph 0 0 fixture
 .nodeset v(vint)=1.06 v(xf.sv)=0 v(vg)=0
-* the interlock of the input selection starts from VIN selected
-.nodeset v(xf.xsw.selin)={vdd} v(xf.xsw.selgnd)=0 v(xf.xsw.selref)=0
 
 .control
 set num_threads=1

@@ -1105,10 +1105,12 @@ done or not run.
   47 ns into the supply ramp, amp_ac's operating point failed at typ,
   amp_offset gave no figure in 38 of its 50 samples, the model bench failed at
   typ, and powerup's 33 us record ended before its last settled periods at
-  slow_cold. amp_ac and amp_offset start from the interlock's state since
-  (amp_ac met both rows at typ after it, amp_offset still failed in 5 of 8
-  samples), and powerup runs 36 us. The faults and vfc_amp.toml were not
-  run, and none of this has a clean-clone run yet.
+  slow_cold. amp_ac starts from the interlock's state since and met both
+  rows at typ after it. amp_offset and the model's DC deck still fail.
+  amp_offset gave figures in 8 of 8 samples with the switch of commit
+  099f745, which has the Cint reset but not the interlock (signoff sim at
+  typ). powerup runs 36 us. The faults and
+  vfc_amp.toml were not run, and none of this has a clean-clone run yet.
 - Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
   about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset
   lets go 1.4 times later than the amplifier needs (doc/notes/140).

@@ -26,9 +26,6 @@ BSV   xs 0 v = 0.3*tanh(v(sv)/0.3)
 VAC   xs xa dc 0 ac 1
 RSRC  xa vin 50
 .nodeset v(vint)=1.06 v(sv)=0 v(vg)=0
-* the interlock of the input selection starts from VIN selected
-.nodeset v(xf.xsw.selin)={vdd} v(xf.xsw.selgnd)=0 v(xf.xsw.selref)=0
-.nodeset v(xl.xsw.selin)={vdd} v(xl.xsw.selgnd)=0 v(xl.xsw.selref)=0
 
 * ---- leakage into VG: the same front end with VG and VINT held -------------
 XL    vdda vref vinl vgl vintl xl ctl cbl vph 0 0 ibosl front_end
