@@ -218,13 +218,13 @@ def read_windows(path):
     return windows
 
 
-def staircase_windows(t, level, lead, flat=1e-6, shortest=50e-9, merge=1e-3):
+def staircase_windows(t, level, skip, flat=1e-6, shortest=50e-9, merge=1e-3):
     """Rows of (vin, t_start, t_stop) from a stepped input level.
 
     A plateau is a run of samples that move by at most `flat` from one to the
     next and that lasts at least `shortest`; plateaus within `merge` of each
     other are one level. A step's time is where the level crosses the middle
-    of the two plateaus around it. Each window opens `lead` after a step (or
+    of the two plateaus around it. Each window opens `skip` after a step (or
     after the first sample) and closes at the next step (or at the last
     sample), and its vin is the plateau's median level.
     """
@@ -232,8 +232,8 @@ def staircase_windows(t, level, lead, flat=1e-6, shortest=50e-9, merge=1e-3):
     level = np.asarray(level, dtype=float)
     if t.shape != level.shape or t.ndim != 1 or len(t) < 2:
         raise MeasureError("time and level must be lists of equal length, 2 or more")
-    if not lead >= 0.0:
-        raise MeasureError(f"lead {lead:g} s is negative")
+    if not skip >= 0.0:
+        raise MeasureError(f"skip {skip:g} s is negative")
 
     still = np.abs(np.diff(level)) <= flat
     runs, first = [], 0
@@ -268,10 +268,10 @@ def staircase_windows(t, level, lead, flat=1e-6, shortest=50e-9, merge=1e-3):
     stops = crossings + [float(t[-1])]
     windows = []
     for (_, _, value), t_start, t_stop in zip(plateaus, starts, stops):
-        if not t_stop > t_start + lead:
+        if not t_stop > t_start + skip:
             raise MeasureError(f"level {value:g} V lasts {t_stop - t_start:g} s, "
-                               f"not more than the lead of {lead:g} s")
-        windows.append((value, t_start + lead, t_stop))
+                               f"not more than the skip of {skip:g} s")
+        windows.append((value, t_start + skip, t_stop))
     return windows
 
 
@@ -288,7 +288,7 @@ def check_span(t, t_start, t_stop):
             f"window {t_start:g} to {t_stop:g} s is outside the waveform ({t[0]:g} to {t[-1]:g} s)")
 
 
-STEP_LEAD = 0.2e-6
+STEP_SKIP = 0.2e-6
 LEVEL_DIGITS = 6
 
 
@@ -308,7 +308,7 @@ def measure_nl(data_path, windows_path, threshold, column=1, periods=3, level_co
                                    f"column {wanted} asked")
         t, v = data[:, 0], data[:, column]
         windows = [(round(vin, LEVEL_DIGITS), start, stop) for vin, start, stop
-                   in staircase_windows(t, data[:, level_column], STEP_LEAD)]
+                   in staircase_windows(t, data[:, level_column], STEP_SKIP)]
     else:
         t, v = read_waveform(data_path, column)
         windows = read_windows(windows_path)
