@@ -1109,7 +1109,8 @@ done or not run.
   rows at typ after it. amp_offset and the model's DC deck still fail.
   amp_offset gave figures in 8 of 8 samples with the switch of commit
   099f745, which has the Cint reset but not the interlock (signoff sim at
-  typ). powerup runs 36 us. The faults and
+  typ). powerup runs 36 us and met powerup_settle at slow_cold with it
+  (5.928 us, signoff sim). The faults and
   vfc_amp.toml were not run, and none of this has a clean-clone run yet.
 - Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
   about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset

@@ -48,4 +48,4 @@ With every other bench as before, the spec group comes to about 14,300 CPU s aga
 
 ## 152.5 Powerup at slow_cold after the merge
 
-In the clean-clone run of commit bcd1b91 (2026-12-26), with Rin 2.1% longer (doc/notes/133) and the PD shifter's slower edges (doc/notes/145 and 147), powerup at slow_cold settled at 25.93 us and its 33 us record ended before six settled periods, so the measure gave no figure. The record is now 36 us.
+In the clean-clone run of commit bcd1b91 (2026-12-26), with Rin 2.1% longer (doc/notes/133) and the PD shifter's slower edges (doc/notes/145 and 147), powerup at slow_cold settled at 25.93 us and its 33 us record ended before six settled periods, so the measure gave no figure. The record is now 36 us. At slow_cold it then settled at 5.928 us (`signoff sim signoff/vfc.toml powerup --corner slow_cold`, commit edd8682, schematic with the extracted vfc_amp).
