@@ -867,21 +867,22 @@ fixed part was 2.1% shorter at first, with code 64 at the Rin of the design
 before the trim (395.7 kohm, 1.0149 MHz at typ), and the step at code 0 then
 reached 0.6055% at the fast-cold crossing (doc/notes/133).
 The next table gives Rin by DC at VIN = 1.0 V at typ, 27 C, and the full scale
-that follows relative to code 64, from the trim_chain run of ``.ci/run`` on
-commit b117964. The ratios hold within 0.02% at slow_cold and fast_hot.
+that follows relative to code 64, from the DC table of ``signoff sim
+signoff/vfc.toml trim --corner typ`` on commit 676f9c0 (schematic). The
+ratios hold within 0.1% at the other corners and crossings (section 14.2).
 
 ==== ========== ==================================
 Code Rin (kohm) Full scale / full scale at code 64
 ==== ========== ==================================
-0    286.72     1.3801
-16   313.97     1.2603
-32   341.22     1.1597
-48   368.48     1.0739
-64   395.72     1.0000
-80   422.97     0.9356
-96   450.22     0.8789
-112  477.47     0.8288
-127  503.03     0.7867
+0    292.61     1.3725
+16   319.87     1.2555
+32   347.11     1.1570
+48   374.37     1.0728
+64   401.61     1.0000
+80   428.86     0.9365
+96   456.11     0.8805
+112  483.36     0.8309
+127  508.92     0.7891
 ==== ========== ==================================
 
 Seven cross-coupled up-shifters drive the gates. Each has an HV NMOS pair
@@ -912,30 +913,29 @@ The closed gates' channels add capacitance at VG, which costs the loop about
 
 The trim benches run at every corner. trim_chain measures the chain alone by
 DC at each code and at VIN = 0.05, 0.525 and 1.0 V across it. trim runs the
-same DC table, a short whole-circuit run at code 64 (5 us from a start near the
+same DC table, a short whole-circuit run at code 64 (5.5 us from a start near the
 working point, two periods from 1.5 us), picks the code whose full scale lies
 nearest 1.000 MHz from that run and the chain's ratios, and runs the whole
 circuit again at that code. Its range figures are the code-64 full scale
 scaled by the chain's ratios to codes 0 and 127. The short deck reads within
 2.2 ppm of the 20 us fs deck at every corner (the commands of ``make
-trim-compare``, 2026-12-26). The next
-table gives their figures from ``.ci/run`` on a clean clone of commit b117964
+trim-compare``, 2026-12-26, with the 5 us deck). The next table gives their
+figures from the spec group of ``.ci/run`` on a clean clone of commit bcd1b91
 with an empty HOME (2026-12-26), with vfc_amp extracted and the other blocks
-as schematics.
+as schematics. That run was stopped after the spec group, whose values file
+keeps the rows but not the picked codes.
 
 ================================= ============== ====== ========= ========
 Figure                            Limit          typ    slow_cold fast_hot
 ================================= ============== ====== ========= ========
-Largest step, codes 0 to 127 (%)  ≤ 0.6          0.5956 0.5978    0.5940
+Largest step, codes 0 to 127 (%)  ≤ 0.6          0.5836 0.5857    0.5821
 Codes that do not step up         0              0      0         0
-Closed gates' Ron change (ohm)    ≤ 20           5.186  5.306     5.035
-Chain leakage at VIN = 1.0 V (pA) ≤ 100          0.0192 0.0018    0.168
-R(127)/R(64)                                     1.2712 1.2711    1.2713
-Full scale at code 64 (MHz)                      1.0149 0.8298    1.2609
-Full scale at code 0 (MHz)        ≥ 1.0          1.4007 1.1454    1.7402
-Full scale at code 127 (MHz)      ≤ 1.0          0.7984 0.6529    0.9918
-Picked code                                      67     24        125
-Trimmed full scale (MHz)          0.995 to 1.005 1.0019 1.0022    0.9986
+Closed gates' Ron change (ohm)    ≤ 20           5.090  5.205     4.944
+Chain leakage at VIN = 1.0 V (pA) ≤ 100          0.0190 0.0018    0.166
+Full scale at code 64 (MHz)       0.75 to 1.35   1.0000 0.8177    1.2424
+Full scale at code 0 (MHz)        ≥ 1.0          1.3725 1.1223    1.7051
+Full scale at code 127 (MHz)      ≤ 1.0          0.7891 0.6453    0.9803
+Trimmed full scale (MHz)          0.995 to 1.005 1.0000 0.9997    1.0005
 ================================= ============== ====== ========= ========
 
 The largest step is the step from code 0 to 1, one unit over R(0). The range
@@ -950,8 +950,10 @@ both ends keep about 1.3% at the worst crossing (section 14.2).
 The tempco bench picks the code as the trim bench does, and then runs the
 short full-scale deck at -40, 27 and 85 C at the corner's process and supply
 and at that code. The drift is given by the box method, the spread of the
-three over the full scale at 27 C and 125 K. Its figures come from the same
-``.ci/run``. The untrimmed design, with Rin of
+three over the full scale at 27 C and 125 K. The compensated figures of the
+next table come from ``.ci/run`` on a clean clone of commit b117964, before
+Rin's fixed part was lengthened. The spec group of commit bcd1b91 gave
+trim_tempco 14.57, 23.71 and 23.46 ppm/K at typ, slow_cold and fast_hot. The untrimmed design, with Rin of
 rppd alone, was run with the same deck on commit d2d5dd9 (``signoff sim``
 with ``--at temp`` at each corner, extracted vfc_amp). The next table gives
 both.
@@ -1013,10 +1015,10 @@ one count at code 64 is enough.
 
    .. math::
 
-      code = 64 + 232.3 \times (f_{64} / 1\,\mathrm{MHz} - 1)
+      code = 64 + 235.8 \times (f_{64} / 1\,\mathrm{MHz} - 1)
 
-   rounded to the nearest integer. 232.3 is R(64)/unit, which the chain holds
-   within 0.05 at every corner by DC.
+   rounded to the nearest integer. 235.8 is R(64)/unit at typ by DC
+   (commit 676f9c0).
 4. Set TRIM to that code, wait 50 us, discard two words, and count again. The
    average must lie within 0.5% of 1.000 MHz x 2^WSEL / f_CLK (3277 counts at
    10 MHz). If it lies more than half a step (about 0.22%) from that count,
@@ -1024,7 +1026,7 @@ one count at code 64 is enough.
 5. Store the code where the system will drive TRIM from.
 
 A part whose code would fall outside 0 to 127 is outside the trim range, which
-covers a full scale at code 64 from 0.725 to 1.271 MHz.
+covers a full scale at code 64 from 0.729 to 1.267 MHz.
 
 17. Absolute maximum ratings
 ============================
