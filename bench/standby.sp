@@ -6,21 +6,23 @@
 * ============================================================================
 * Supplies, reference and input
 * ============================================================================
-* Every source ramps from 0 V over 50 ns, and PD rises with VDDL, so the macro
-* is in power-down from the start. The FOUT load has a VDDL source of its own,
+* Every source ramps from 0 V over 200 ns, and PD rises with VDDL, so the macro
+* is in power-down from the start. A 50 ns ramp, or 200 ns without trtol=1,
+* stopped the run at slow_cold with the timestep too small during the ramp
+* (doc/notes/153), as in vfc_fixture.inc (doc/notes/30, 103). The FOUT load has a VDDL source of its own,
 * and the test counter's leakage is taken apart, in counter_standby.
-VDDA  vdda  0 pwl(0 0 50n {vdd})
-VDDL  vddl  0 pwl(0 0 50n {vddl})
-VDDLF vddlf 0 pwl(0 0 50n {vddl})
-VREFS vref_src 0 pwl(0 0 50n 1.0)
+VDDA  vdda  0 pwl(0 0 200n {vdd})
+VDDL  vddl  0 pwl(0 0 200n {vddl})
+VDDLF vddlf 0 pwl(0 0 200n {vddl})
+VREFS vref_src 0 pwl(0 0 200n 1.0)
 RREF  vref_src vref 50
-VINS  vin_src 0 pwl(0 0 50n 1.0)
+VINS  vin_src 0 pwl(0 0 200n 1.0)
 RVIN  vin_src vin 50
 VTS0  tsel0_src 0 0
 RTS0  tsel0_src tsel0 50
 VTS1  tsel1_src 0 0
 RTS1  tsel1_src tsel1 50
-VPDS  pd_src 0 pwl(0 0 50n {vddl})
+VPDS  pd_src 0 pwl(0 0 200n {vddl})
 RPD   pd_src pd 50
 
 * ============================================================================
@@ -30,7 +32,7 @@ XDUT  vdda 0 vddl vin vref tsel0 tsel1 pd fout vddl 0 0 0 0 0 0 vfc
 XLOAD fout_q fout_qn fout fout_qn vddlf vddlf 0 sg13g2_dfrbp_1
 CWFOUT fout 0 20f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 * Nothing switches once the supplies are up, so the step may grow to 20 ns.

@@ -26,6 +26,12 @@ BSV   xs 0 v = 0.3*tanh(v(sv)/0.3)
 VAC   xs xa dc 0 ac 1
 RSRC  xa vin 50
 .nodeset v(vint)=1.06 v(sv)=0 v(vg)=0
+* Newton's search lost this operating point at typ once the switch's
+* interlock and Cint reset were added, and the transient fallback stopped
+* with VINT far from 1.06 V. A 1e13 ohm shunt on every node (0.3 pA at
+* 3.3 V) gives it its footing; VG and the held VG of the leakage copy sit
+* near 0 V, so their own shunts carry next to nothing (doc/notes/153).
+.option rshunt=1e13
 
 * ---- leakage into VG: the same front end with VG and VINT held -------------
 XL    vdda vref vinl vgl vintl xl ctl cbl vph 0 0 ibosl front_end
