@@ -4,12 +4,11 @@
 # =============================================================================
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from vfcmeasure import MeasureError, read_table
+from vfcmeasure import MeasureError, print_results, read_table
 
 COLUMNS = ("v(tsel0)", "v(tsel1)", "v(pdb)", "i(vins)", "i(vrefs)")
 SOURCES = (("vin", "i(vins)"), ("vref", "i(vrefs)"))
@@ -159,13 +158,7 @@ def main(argv=None):
         print(f"muxedges: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results:
-        if not math.isfinite(value):
-            print(f"muxedges: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_results("muxedges", results, 6)
 
 
 if __name__ == "__main__":

@@ -396,6 +396,17 @@ def measure_wakeup(data_path, t_start, threshold, tol, column=1, pd_column=2, ta
     ]
 
 
+def print_results(tool, results, digits):
+    """Print name = value lines; a value that is not finite prints none and fails."""
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in results:
+        print(f"{name} = {value:.{digits}g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure VFC output frequency and nonlinearity.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -454,13 +465,7 @@ def main(argv=None):
         print(f"vfcmeasure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results:
-        if not math.isfinite(value):
-            print(f"vfcmeasure: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return print_results("vfcmeasure", results, 9)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,13 @@
 # test_muxedges.py    Known-answer and bad-input tests of muxedges
 # =============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from scriptrun import parse_results, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "muxedges"
@@ -64,16 +65,7 @@ def write_wrdata(path, columns, names=NAMES):
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, timeout=60, cwd=ROOT / "bench")
-
-
-def parse_results(stdout):
-    results = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        results[name] = float(value)
-    return results
+    return run_script(SCRIPT, *args, cwd=ROOT / "bench")
 
 
 # -----------------------------------------------------------------------------

@@ -2,12 +2,12 @@
 # test_vddlsteps.py    Known-answer and bad-input tests of vddlsteps
 # =============================================================================
 
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from scriptrun import parse_results, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vddlsteps"
@@ -40,16 +40,7 @@ def write_steps(path, levels, idda_ua, off, frequency=1e6, end=None):
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, timeout=60)
-
-
-def parse_results(stdout):
-    results = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        results[name] = float(value)
-    return results
+    return run_script(SCRIPT, *args)
 
 
 LEVELS = [1.2, 0.8, 0.5, 0.3, 0.6, 0.8, 1.2]
