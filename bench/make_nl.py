@@ -26,6 +26,7 @@ PERIODS_HELD = 5.5
 PERIODS_COUNTED = 5
 EDGE = 5e-9
 LEAD = 0.2e-6
+MAX_STEP = "5n"
 
 HERE = Path(__file__).resolve().parent
 
@@ -95,7 +96,7 @@ wrdata nl.dat v(fout)
 """
 
 
-def stepped_deck(f_low=F_FS_TRIMMED_LOW):
+def stepped_deck(f_low=F_FS_TRIMMED_LOW, max_step=MAX_STEP):
     bits = len(LEVELS) - 1
     flops = ["ASTEP1 step_one step_clk nl_zero nl_zero step_q1 step_qn1 nl_flop"]
     flops += [f"ASTEP{bit} step_q{bit - 1} step_clk nl_zero nl_zero step_q{bit} step_qn{bit} nl_flop"
@@ -133,10 +134,14 @@ BVINS vin_src 0 v={LEVELS[0]:.3f} + {rises}
 * The run stops when step{bits + 1} rises. Its length bounds the slowest case, 10%
 * above a full scale of {f_low / 1e6:.1f} MHz, and a run cut there short of a
 * level's periods fails the measurement.
+* The maximum step, which sets the step between packets, is {max_step} here and 2n
+* in the other whole-circuit decks. At 5n the run went through at typ,
+* slow_cold and fast_hot, and every level stayed within 7 ppm of the 2n run
+* (doc/notes/154).
 .control
 save v(fout) v(vin_src) v(step{bits + 1})
 stop when v(step{bits + 1}) > 0.5
-tran 0.5n {bound:.3e} 0 2n uic
+tran 0.5n {bound:.3e} 0 {max_step} uic
 set wr_singlescale
 set wr_vecnames
 wrdata nl.dat v(fout) v(vin_src)

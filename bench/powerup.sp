@@ -49,11 +49,13 @@ CWFOUT fout 0 20f
 .control
 * The macro stays in power-down until VDDL is up, so VINT starts the loop
 * from near 0 V. The settle measurement needs six settled periods after the
-* edge it reports, so 13 us after the second ramp leaves about 6 us for
-* settling at slow_cold, where the loop settles in about 4 us. A later
-* settling fails the measurement, and the row with it.
+* edge it reports. At slow_cold the loop settles 5.9 us after the second
+* ramp and its six periods end near 33.3 us, so the record runs to 36 us. A
+* later settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.cmp) v(xdut.xbias.nb) v(xdut.pdh)
-tran 0.5n 36u 0 2n
+* The maximum step is 5 ns in place of the 2 ns of doc/notes/30. It ran
+* through at every corner with the figures of 2 ns (doc/notes/155).
+tran 0.5n 36u 0 5n
 
 * start-up figures for the log
 meas tran vint_10us find v(xdut.vint) at=10u

@@ -29,7 +29,9 @@ RTS1 tsel1_src tsel1 50
 * reads a settling of up to 28 us at slow_cold, which settles in 25 us. A
 * later settling fails the measurement, and the row with it.
 save v(fout) v(xdut.vint) v(xdut.vg)
-tran 0.5n 38.5u 0 2n uic
+* The maximum step is 5 ns in place of the 2 ns of doc/notes/30. It ran
+* through at every corner with the figures of 2 ns (doc/notes/155).
+tran 0.5n 38.5u 0 5n uic
 meas tran vint_park find v(xdut.vint) at=2.9u
 meas tran vg_park find v(xdut.vg) at=2.9u
 set wr_singlescale

@@ -16,7 +16,10 @@ RPD  pd_src pd 50
 
 .control
 save v(vdda) v(pd) v(fout) v(xdut.pdh) v(xdut.vint) v(xdut.vg)
-tran 0.5n 58u 0 2n uic
+* The maximum step is 5 ns in place of the 2 ns of doc/notes/30. It ran
+* through at typ, the row's only corner, with the figures of 2 ns
+* (doc/notes/155).
+tran 0.5n 58u 0 5n uic
 
 * what is left of Cint's charge at release
 meas tran vint_end find v(xdut.vint) at=2u

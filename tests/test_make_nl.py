@@ -44,10 +44,17 @@ def test_stepped_deck_reaches_every_level():
 
 def test_stepped_deck_bound_covers_lowest_trimmed_full_scale():
     deck = make_nl.stepped_deck()
-    stop = float(re.search(r"^tran 0\.5n (\S+) 0 2n uic$", deck, re.M).group(1))
+    stop = float(re.search(r"^tran 0\.5n (\S+) 0 \S+ uic$", deck, re.M).group(1))
     needed = sum(make_nl.PERIODS_COUNTED / (make_nl.F_FS_TRIMMED_LOW * vin)
                  for vin in make_nl.LEVELS)
     assert needed < stop < 1.2 * needed
+
+
+def test_stepped_deck_takes_the_maximum_step():
+    assert re.search(r"^tran 0\.5n \S+ 0 5n uic$", make_nl.stepped_deck(), re.M)
+    assert re.search(r"^tran 0\.5n \S+ 0 2n uic$", make_nl.stepped_deck(max_step="2n"), re.M)
+    for variant in (make_nl.LONG, make_nl.LOW):
+        assert variant["maxstep"] == "2n"
 
 
 def test_timed_levels_hold_their_periods():

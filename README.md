@@ -276,7 +276,7 @@ The next table lists the single benches and the runs that CI does not make.
 | `make counter-agree` | the whole macro's test-mode words against the counter bench at typ |
 | `make vref-source` | full scale against VREF's source resistance at typ |
 | `make loop-plot` | amp_ac at typ, then doc/plots/loop_gain.png |
-| `make nl-tight` | nl at typ with reltol and the maximum step ten times tighter |
+| `make nl-tight` | nl's long form at typ with reltol ten times tighter and a 0.2 ns maximum step |
 | `make nl-codes` | nl at trim codes 0 and 127 at the three corners (about half an hour of CPU a run) |
 | `make chain-check` | Rin's chain and its two resistor materials alone: tempco, voltage coefficient, noise, at the three corners |
 | `make trim-compare` | the short full-scale deck of the trim benches against fs at the three corners |
