@@ -51,7 +51,7 @@ ACNTOUT [sdo_d sfrm_d] [sdo sfrm] counter_out
 set num_threads=1
 shell iverilog -g2012 -s vfc_counter_cosim -o counter_cosim.vvp $ROOT/tb/vfc_counter_cosim.sv $ROOT/rtl/vfc_counter.sv
 save v(vddl) v(clk) v(rst_n) v(fout) v(sdo) v(sfrm)
-tran 0.5n 16.5u 0 2n uic
+tran 0.5n 16.5u 0 5n uic
 
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,7 @@ CSFRM sfrm 0 10f
 * VDDA takes over 20 us at full scale.
 .ic v(xdut.vint)=1.06 v(xdut.vg)=0
 
-* The counter's transistors make each time step about 25 times dearer, so the
+* The counter's transistors make each time step about 12 times dearer, so the
 * run is kept short. IDDA repeats to 1e-4 from the first FOUT period on
 * (doc/notes/36), and is averaged over one whole FOUT period from the second
 * FOUT rise. The first rise comes early, because the supply ramp lifts the
@@ -34,7 +34,7 @@ CSFRM sfrm 0 10f
 * reset at 0.3 us, so that the window holds the same two FOUT rises.
 .control
 save i(vdda) i(vddl) v(fout)
-tran 0.5n 2.4u 0 2n uic
+tran 0.5n 2.4u 0 5n uic
 
 meas tran ta when v(fout)=0.6 rise=2
 meas tran tb when v(fout)=0.6 rise=3

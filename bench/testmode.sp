@@ -23,7 +23,7 @@ RTS1 tsel1_src tsel1 50
 
 .control
 save v(fout) v(xdut.x) i(vins)
-tran 0.5n 17.5u 0 2n uic
+tran 0.5n 17.5u 0 5n uic
 
 * f with VIN = 1.0 V
 meas tran ta when v(fout)=0.5 rise=1 td=2.5u

@@ -50,7 +50,7 @@ CWFO  fout 0 20f
 .control
 set num_threads=1
 save v(fout)
-tran 0.5n 5.5u 0 2n uic
+tran 0.5n 5.5u 0 5n uic
 
 * Two periods from the first FOUT edge after 1.5 us, which at 0.75 to
 * 1.35 MHz is the second edge or a later one. The first period after the

@@ -41,6 +41,8 @@ XDUT vdda 0 vddl vin vref tsel0 tsel1 pd fout trim6 trim5 trim4 trim3 trim2 trim
 * start without a step at time zero, which the solver cannot take at tight
 * tolerances. It takes 200 ns, because a 50 ns ramp coupled through the oxide
 * part of the one-shot's CT and stopped the nl run at slow_cold
-* (doc/notes/103). trtol=1 and a 2 ns maximum step keep the comparator flips
-* from stopping the run (doc/notes/30).
+* (doc/notes/103). trtol=1 and a maximum step of 2 ns keep the comparator
+* flips from stopping the run (doc/notes/30). The decks that ran through at
+* every corner with 5 ns and kept their figures use 5 ns (doc/notes/154 to
+* 156).
 .option method=gear reltol=1e-4 trtol=1
