@@ -208,8 +208,8 @@ simulation corners combine them as typ (tt devices and passives, 3.3 V, 1.2 V,
 4. Electrical characteristics
 =============================
 
-The tables below come from ``.ci/run`` on a clean clone of commit b117964 with
-an empty HOME (2026-12-26, 3204 s on 8 cores), at trim code 64 unless a row
+The tables below come from ``.ci/run`` on a clean clone of commit 0e0f0af with
+an empty HOME (2026-12-27, 3381 s on 8 cores), at trim code 64 unless a row
 names another code. Every row holds at each corner
 of section 3. A row with one value is asked at typ only, and a mismatch row
 gives the mean less and plus 3 sigma of its fixed-seed samples at typ. A value
@@ -737,7 +737,8 @@ they make (doc/notes/146).
 15.1 Power-down rows
 --------------------
 
-The next table gives the power-down rows from the spec group of ``.ci/run`` on a clean clone of commit bcd1b91 with an empty HOME (2026-12-26). That run was stopped after the spec group, which failed the standby rows at slow_cold and the amplifier rows (section 18), so the standby rows are not in the table. The standby bench holds
+The next table gives the power-down rows from ``.ci/run`` on a clean clone of
+commit 0e0f0af with an empty HOME (2026-12-27). The standby bench holds
 PD high from the supply ramp on with VIN at 1.0 V, and the test counter's
 leakage is a bench of its own, with CLK stopped after reset on its own VDDL
 supply. vddl_loss lets VDDL fall to 0 V over 100 ns while the macro converts
@@ -755,6 +756,9 @@ amplifier, Rin and Cint.
 ===================================================== =========== ========= ========= =========
 Figure                                                Limit       typ       slow_cold fast_hot
 ===================================================== =========== ========= ========= =========
+IDDA and the macro's IDDL, PD high (uA)               ≤ 1         0.001572  0.001055  0.02005
+VIN current, PD high (nA)                             ≤ 10        0.0005286 1.884e-06 0.1117
+VREF current, PD high (nA)                            ≤ 10        0.05846   0.03813   0.2813
 IDDA 3 us after VDDL collapses, PD low (uA)           ≤ 1         0.01002   0.007299  0.01575
 IDDA with VDDL at 0.4 V, PD low (uA)                  ≤ 1         0.006587  0.0141    0.02585
 PD falling to PDH, VDDA 3.6 V (ns)                    ≤ 1000      –         130.3     –
@@ -920,10 +924,9 @@ circuit again at that code. Its range figures are the code-64 full scale
 scaled by the chain's ratios to codes 0 and 127. The short deck reads within
 2.2 ppm of the 20 us fs deck at every corner (the commands of ``make
 trim-compare``, 2026-12-26, with the 5 us deck). The next table gives their
-figures from the spec group of ``.ci/run`` on a clean clone of commit bcd1b91
-with an empty HOME (2026-12-26), with vfc_amp extracted and the other blocks
-as schematics. That run was stopped after the spec group, whose values file
-keeps the rows but not the picked codes.
+figures from ``.ci/run`` on a clean clone of commit 0e0f0af with an empty HOME
+(2026-12-27), with vfc_amp extracted and the other blocks as schematics. The
+trim picked codes 64, 21 and 121 at typ, slow_cold and fast_hot.
 
 ================================= ============== ====== ========= ========
 Figure                            Limit          typ    slow_cold fast_hot
@@ -934,7 +937,7 @@ Closed gates' Ron change (ohm)    ≤ 20           5.090  5.205     4.944
 Chain leakage at VIN = 1.0 V (pA) ≤ 100          0.0190 0.0018    0.166
 Full scale at code 64 (MHz)       0.75 to 1.35   1.0000 0.8177    1.2424
 Full scale at code 0 (MHz)        ≥ 1.0          1.3725 1.1223    1.7051
-Full scale at code 127 (MHz)      ≤ 1.0          0.7891 0.6453    0.9803
+Full scale at code 127 (MHz)      ≤ 1.0          0.7891 0.6453    0.9804
 Trimmed full scale (MHz)          0.995 to 1.005 1.0000 0.9997    1.0005
 ================================= ============== ====== ========= ========
 
@@ -952,8 +955,8 @@ short full-scale deck at -40, 27 and 85 C at the corner's process and supply
 and at that code. The drift is given by the box method, the spread of the
 three over the full scale at 27 C and 125 K. The compensated figures of the
 next table come from ``.ci/run`` on a clean clone of commit b117964, before
-Rin's fixed part was lengthened. The spec group of commit bcd1b91 gave
-trim_tempco 14.57, 23.71 and 23.46 ppm/K at typ, slow_cold and fast_hot. The untrimmed design, with Rin of
+Rin's fixed part was lengthened. The run of commit 0e0f0af gave
+trim_tempco 14.56, 23.71 and 23.48 ppm/K at typ, slow_cold and fast_hot. The untrimmed design, with Rin of
 rppd alone, was run with the same deck on commit d2d5dd9 (``signoff sim``
 with ``--at temp`` at each corner, extracted vfc_amp). The next table gives
 both.
@@ -1100,20 +1103,16 @@ done or not run.
   (doc/notes/145). No bench runs that option.
 - Thin margins: the counter's hold slack at the fast corner (about 0.1 ns,
   which is the flow's hold margin).
-- The last ``.ci/run`` on a clean clone (commit bcd1b91, 2026-12-26) was
-  stopped after its spec group, which took 2429 s on 8 cores and about
-  17,200 CPU s of ngspice, far above the 30 minutes that CI aims at. The
-  spec group failed. standby stopped with "Timestep too small" at slow_cold
-  47 ns into the supply ramp, amp_ac's operating point failed at typ,
-  amp_offset gave no figure in 38 of its 50 samples, the model bench failed at
-  typ, and powerup's 33 us record ended before its last settled periods at
-  slow_cold. amp_ac starts from the interlock's state since and met both
-  rows at typ after it. amp_offset and the model's DC deck still fail.
-  amp_offset gave figures in 8 of 8 samples with the switch of commit
-  099f745, which has the Cint reset but not the interlock (signoff sim at
-  typ). powerup runs 36 us and met powerup_settle at slow_cold with it
-  (5.928 us, signoff sim). The faults and
-  vfc_amp.toml were not run, and none of this has a clean-clone run yet.
+- CI takes far more than the 30 minutes on 8 cores that it aims at. The
+  clean-clone ``.ci/run`` of commit 0e0f0af (2026-12-27) took 3381 s, and its
+  spec group about 18,100 CPU s of ngspice against a budget of about 10,000.
+  Shorter records, a looser reltol and a larger maximum step were tried
+  (doc/notes/150, 152 and 154 to 156). Most of the time goes into the packets
+  at full scale, where the truncation error sets the step, and into the test
+  counter's 2732 transistors in the supply bench.
+- In the same run switch_tb reached its operating point only by ngspice's
+  transient fallback, which signoff notes. Its rows were met, but a node of the
+  switch's interlock or reset may have started unsettled there.
 - Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
   about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset
   lets go 1.4 times later than the amplifier needs (doc/notes/140).

@@ -335,7 +335,8 @@ the fix and the row or run that covers it. Rows are those of
        about 200 ohm. Up to 2.7 pC was drawn from a pin at an edge.
      - One interlock on the gate lines: each tie closes only once both
        gates of the other two are open (doc/notes/146).
-     - the six mux rows at every corner (bench mux_edges)
+     - the six mux rows at every corner (bench mux_edges); the planted
+       fault mux_ground_ignores_vin
    * - R34
      - minor
      - comp_tb, oneshot_tb and vin_unpowered reached their operating point
@@ -343,7 +344,10 @@ the fix and the row or run that covers it. Rows are those of
        slow_cold.
      - comp_tb loads each comparator with the one-shot's input inverter,
        oneshot_tb ramps every supply from 0 V, and vin_unpowered ties every
-       node to ground through 100 Gohm (doc/notes/151).
+       node to ground through 100 Gohm (doc/notes/151). Once the interlock
+       was in, amp_offset and the model's DC and noise decks tie every node
+       to ground through 10 Tohm, and standby ramps its supplies over 200 ns
+       with trtol=1 (doc/notes/153).
      - the three benches' logs in the clean-clone run
    * - R35
      - minor
@@ -360,7 +364,9 @@ the fix and the row or run that covers it. Rows are those of
      - Records end a few periods after what their figures use, nl steps its
        input on FOUT itself, and comp_tb runs without whole one-shots
        (doc/notes/152). reltol 3e-4 stopped two runs and was not taken
-       (doc/notes/150).
+       (doc/notes/150). The decks that kept their figures at every corner
+       with a 5 ns maximum step use it (doc/notes/154 to 156). CI is still
+       above its budget.
      - ``make short-compare``; the CI time in signoff/pending
    * - R37
      - serious
@@ -533,12 +539,20 @@ R32
 R33
   Same run: the six mux rows from 0.12 to 0.26 pC at every corner. Before the
   interlock (design of commit 975068d) the same edges drew up to 2.73 pC with
-  peaks up to 2.2 mA (doc/notes/146).
+  peaks up to 2.2 mA (doc/notes/146). In the clean-clone run of commit 0e0f0af
+  (2026-12-27) the planted fault mux_ground_ignores_vin, whose ground tie does
+  not wait for the VIN gate, drew 0.427 and 0.792 pC at PD rising at typ and
+  fast_hot (0.172 pC at slow_cold), and mux_in_open_pd caught it.
 R34
   In the run of bcd1b91 comp_tb took 4 to 11 CPU s a corner, against 315 to
   537 s. Its logs, oneshot_tb's and vin_unpowered's show no transient
   operating point. The merged interlock then made the operating points of
-  amp_ac and amp_offset fail (datasheet section 18), which is open.
+  amp_offset (38 of 50 samples) and of the model's DC deck fail, and standby
+  stopped at slow_cold. With the shunts and the ramp of doc/notes/153 the
+  run of commit 0e0f0af met amp_offset in 50 of 50 samples (-3.99 to 3.16
+  mV), model_agreement and every standby row at every corner. switch_tb
+  still reaches its operating point by the transient fallback in that run,
+  which signoff notes.
 R35
   Read: bench/powerup.sp, bench/wakeup.sp and the R22 line above.
 R36
@@ -551,8 +565,16 @@ R36
   slow_cold, and the short forms at every corner, on the design of commit
   975068d, and every figure stayed within its tolerance (doc/notes/152).
   The short forms were also compared with the long forms' figures in the
-  clean-clone CI of commit 5671804, all 117 within tolerance. CI stays above
-  30 minutes (signoff/pending).
+  clean-clone CI of commit 5671804, all 117 within tolerance. A 5 ns maximum
+  step kept every figure at every corner in nl, powerup, recovery,
+  wakeup_low, fs, transfer, testmode, counter_agree, supply and trim_fs, and
+  cut their time points by 4 to 31% and their CPU time by 0 to 21%
+  (doc/notes/154 to 156, ``signoff sim`` on commit fc968a2); wakeup keeps 2
+  ns. The clean-clone run of commit 0e0f0af (2026-12-27) took 3381 s, its
+  spec group 2638 s and about 18,100 CPU s, with three layout scripts running
+  beside it on the same machine, which raises each run's CPU time (powerup at
+  slow_cold took 1237 CPU s there for the 51,747 time points that took 1050 s
+  in a quieter run). CI stays above 30 minutes (signoff/pending).
 R37
   ``make crossings CROSS_BENCHES="trim_chain trim"`` on commit 676f9c0
   (schematic): largest step 0.5778 to 0.5933%, code 127 at most 0.9865 MHz

@@ -103,20 +103,8 @@ corner with its source, the plots, the error model and the noise estimate, the
 test mode with the tester procedure, the layout and what is not yet done. This
 section keeps the rows of the specification.
 
-The design has changed since the last clean-clone run that passed. A run of
-commit bcd1b91 (2026-12-26), with the Cint reset, the shifter's hysteresis, the
-interlocked input selection, the shorter records and Rin's longer fixed part
-(code 64 now reads 1.000 MHz at typ), was stopped after its spec group, which
-failed. standby stopped at slow_cold with "Timestep too small", the operating
-points of amp_ac and amp_offset failed, the model bench failed at typ, and
-powerup's record was too short at slow_cold. signoff/pending lists them with
-what has been mended since. The spec group took 2429 s on 8 cores and about
-17,200 CPU s, so CI is still far above 30 minutes. Its new rows were met at
-every corner and are given in the datasheet, section 15.
-
-The next table comes from `.ci/run` on a clean clone of commit b117964 with an
-empty HOME, made on 2026-12-26 (3204 s on 8 cores), on the design before those
-changes. It ran `signoff run` on
+The next table comes from `.ci/run` on a clean clone of commit 0e0f0af with an
+empty HOME, made on 2026-12-27 (3381 s on 8 cores). It ran `signoff run` on
 signoff/vfc.toml and signoff/vfc_amp.toml. vfc_amp was simulated as its extracted
 layout (capacitance only) in every bench that contains it, and the other blocks as
 their SPICE netlists with estimated wire loads. signoff nevertheless labels every
@@ -124,94 +112,106 @@ row of vfc.toml "schematic". The rows ran at typ (tt, 3.3 V, 27 C), slow_cold (s
 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 85 C, fast passives). A dash
 is a corner that the row does not ask for, and amp_offset gives the mean less and
 plus 3 sigma of its 50 samples at typ. Every row ran at trim code 64, the
-untrimmed part.
+untrimmed part, unless it names another code.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| nonlinearity | ≤ 0.1 % FS | 0.01043 | 0.0104 | 0.01042 | met |
-| amp_offset | -15 to 15 mV | -3.329 to 3.265 | – | – | met |
+| nonlinearity | ≤ 0.1 % FS | 0.01025 | 0.01042 | 0.01022 | met |
+| amp_offset | -15 to 15 mV | -3.994 to 3.163 | – | – | met |
 | amp_gain | ≥ 66 dB | 86.91 | 88.33 | 85.16 | met |
-| amp_phase_margin | ≥ 60 deg | 66.41 | 66.91 | 64.82 | met |
-| full_scale | 0.75 to 1.35 MHz | 1.015 | 0.8298 | 1.261 | met |
+| amp_phase_margin | ≥ 60 deg | 66.37 | 66.88 | 64.78 | met |
+| full_scale | 0.75 to 1.35 MHz | 1.000 | 0.8177 | 1.242 | met |
 | ref_startup | ≤ 20 us | 8.922 | 9.049 | 8.853 | met |
-| supply_current | ≤ 400 uA | 178.1 | – | – | met |
-| transfer_mid | -0.1 to 0.1 % FS | 0.0356 | – | – | met |
-| ref_test | -0.1 to 0.1 % FS | -0.02097 | -0.01875 | -0.02404 | met |
-| model_agreement | -1 to 1 % | 0.02723 | 0.02284 | 0.02938 | met |
+| supply_current | ≤ 400 uA | 177.8 | – | – | met |
+| transfer_mid | -0.1 to 0.1 % FS | 0.03515 | – | – | met |
+| ref_test | -0.1 to 0.1 % FS | -0.02103 | -0.01867 | -0.02422 | met |
+| model_agreement | -1 to 1 % | 0.02657 | 0.02307 | 0.02901 | met |
 | counter_bench | ≤ 0 | 0 | – | – | met |
 | counter_reset | ≤ 0 | 0 | – | – | met |
 | counter_agreement | ≤ 1 counts | 0 | – | – | met |
 | counter_setup_slack | ≥ 0 ns | 14.97 | – | – | met |
 | counter_hold_slack | ≥ 0 ns | 0.0977 | – | – | met |
 | counter_routing | ≤ 0 | 0 | – | – | met |
-| nonlinearity_stretch | ≤ 0.02 % FS | 0.01043 | 0.0104 | 0.01042 | met (stretch) |
-| noise_stretch | ≤ 50 uV | 15.5 | 13.75 | 16.86 | met (stretch) |
+| nonlinearity_stretch | ≤ 0.02 % FS | 0.01025 | 0.01042 | 0.01022 | met (stretch) |
+| noise_stretch | ≤ 50 uV | 15.53 | 13.78 | 16.89 | met (stretch) |
 
-Both verdicts were SIGNOFF PASS: 69 of 69 rows were met in vfc.toml and its
-five planted faults were caught, and vfc_amp.toml passed drc, lvs, pex and
-amp_gain_extracted. signoff/pending lists the repairs of the last design review,
-the drawn leaves and the hard macro, which are not built yet. The run took
-3204 s, of which the spec group of vfc.toml took 2599 s and its faults 535 s.
-That is far above the 30 minutes that CI aims at. The runs of the spec group
-add up to about 20,600 s, each on one thread, where a 2-core machine's
-120 minutes hold about 14,000 CPU seconds. The trim's benches take about 1,630
-of them (trim 560, tempco 1,060, trim_chain 10), the transfer rows at codes 0
-and 127 about 790, and every whole-circuit deck now carries the trim network. A first run on commit f01ecc1 took 3591 s and failed one
-row, vddl_loss_current at slow_cold, whose deck lost its period before the
-collapse (doc/notes/132).
-
-The amplifier's phase margin is about 1.8 degrees lower than before the trim
-(68.18, 68.63 and 66.54 degrees on commit 286baf2), because the channels of
-the closed bypass gates sit at VG.
+Both verdicts were SIGNOFF PASS: 82 of 82 rows were met in vfc.toml and its
+six planted faults were caught, and vfc_amp.toml passed drc, lvs, pex and
+amp_gain_extracted. signoff/pending lists the CI time, the drawn leaves and
+the hard macro, which are not done. The run took 3381 s, of which the spec
+group of vfc.toml took 2638 s and its faults 653 s. That is far above the 30
+minutes that CI aims at. Three layout scripts ran beside it on the same
+machine. The ngspice runs of the spec group came to about 18,100 CPU s
+(sampled from /proc every 3 s, so runs shorter than that are missing), where
+a 2-core machine's 120 minutes hold about 14,000 CPU seconds. On this machine
+a run's CPU time grows with the load: powerup at slow_cold took 1237 CPU s
+here for the same 51,747 time points that took 1050 s with fewer runs beside
+it (doc/notes/155). nl took 3282 CPU s, powerup 2615, wakeup 1666, tempco
+1375, testmode 1036, supply 993, recovery 993, transfer 928, fs 851 and the
+model 823. The records and the maximum step of each deck are in doc/notes/152
+and 154 to 156.
 
 The power-down rows are the project's own. The next table gives them from the
 same run (datasheet, section 15).
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| standby_current (IDDA plus the macro's IDDL, PD high) | ≤ 1 uA | 0.01192 | 0.006945 | 0.03643 |
-| standby_vin_current | ≤ 10 nA | 0.0005283 | 1.658e-06 | 0.1115 |
-| standby_vref_current | ≤ 10 nA | 0.05966 | 0.04843 | 0.2705 |
+| standby_current (IDDA plus the macro's IDDL, PD high) | ≤ 1 uA | 0.001572 | 0.001055 | 0.02005 |
+| standby_vin_current | ≤ 10 nA | 0.0005286 | 1.884e-06 | 0.1117 |
+| standby_vref_current | ≤ 10 nA | 0.05846 | 0.03813 | 0.2813 |
 | counter_leakage (CLK stopped) | ≤ 5 uA | 0.03755 | 0.002504 | 1.877 |
-| vddl_loss_current (IDDA after VDDL collapses) | ≤ 1 uA | 0.01868 | 0.01301 | 0.02841 |
-| wakeup_settle | ≤ 50 us | 1.217 | 1.287 | 0.3402 |
-| vin_current_unpowered (VDDA at 0 V, VIN at 1.0 V) | ≤ 10 uA | 2.287e-05 | 5.447e-05 | 0.0004743 |
+| vddl_loss_current (IDDA after VDDL collapses) | ≤ 1 uA | 0.01002 | 0.007299 | 0.01575 |
+| wakeup_settle (after the Cint reset) | ≤ 50 us | 7.137 | 6.904 | 6.656 |
+| wakeup_long_period | -100 to 100 ppm | 2.951 | -0.6505 | -0.7498 |
+| wakeup_long_vg_high | ≤ 50 mV | 18.00 | 14.80 | 15.94 |
+| wakeup_long_vg_low | ≥ -50 mV | -38.16 | -26.54 | -49.51 |
+| wakeup_low_settle (VIN = 0.1 V) | ≤ 50 us | 15.03 | – | – |
+| brownout_current (VDDL at 0.4 V) | ≤ 1 uA | 0.006587 | 0.0141 | 0.02585 |
+| pd_release_high_vdda (VDDA 3.6 V) | ≤ 1000 ns | – | 130.3 | – |
+| pd_release_vddl (VDDA 3.6 V) | ≤ 1.0 V | – | 0.8619 | – |
+| vin_current_unpowered (VDDA at 0 V, VIN at 1.0 V) | ≤ 10 uA | 0.0002432 | 0.001015 | 0.0007183 |
+
+The input selection's rows give the charge drawn from the pin whose tie
+opens at a TSEL or PD edge, all within ±0.35 pC: from 0.117 to 0.264 pC over
+the six edges and three corners (datasheet, section 15.3).
 
 The gain trim's rows are the project's own too. The next table gives them from
 the same run (datasheet, section 16). The trim picks the code from the
 whole circuit's full scale at code 64 and the chain's ratios by DC, and runs
 the whole circuit again at that code. The drift is the box figure over -40,
-27 and 85 C at the picked code, against 152.6, 152.9 and 153.5 ppm/K for the
-design before the trim, whose Rin was rppd alone.
+27 and 85 C at the picked code.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| trim_step (largest step, codes 0 to 127, by DC) | ≤ 0.6 % | 0.5956 | 0.5978 | 0.594 |
+| trim_step (largest step, codes 0 to 127, by DC) | ≤ 0.6 % | 0.5836 | 0.5857 | 0.5821 |
 | trim_monotonic (codes that do not step up) | ≤ 0 | 0 | 0 | 0 |
-| trim_gate_ron_change (closed gates, 0 to 1.0 V) | ≤ 20 ohm | 5.186 | 5.306 | 5.035 |
-| trim_leakage (chain to wells and substrate) | ≤ 100 pA | 0.01921 | 0.001847 | 0.1677 |
-| trim_range_slow (full scale at code 0) | ≥ 1.0 MHz | 1.401 | 1.145 | 1.74 |
-| trim_range_fast (full scale at code 127) | ≤ 1.0 MHz | 0.7984 | 0.6529 | 0.9918 |
-| trim_full_scale (at the picked code) | 0.995 to 1.005 MHz | 1.002 (67) | 1.002 (24) | 0.9986 (125) |
-| trim_tempco (box, -40 to 85 C) | ≤ 50 ppm/K | 14.13 | 23.31 | 23.17 |
-| transfer_mid_code0 | -0.1 to 0.1 % FS | 0.04378 | – | – |
-| transfer_mid_code127 | -0.1 to 0.1 % FS | 0.03083 | – | – |
+| trim_gate_ron_change (closed gates, 0 to 1.0 V) | ≤ 20 ohm | 5.090 | 5.205 | 4.944 |
+| trim_leakage (chain to wells and substrate) | ≤ 100 pA | 0.019 | 0.001827 | 0.1661 |
+| trim_range_slow (full scale at code 0) | ≥ 1.0 MHz | 1.373 | 1.122 | 1.705 |
+| trim_range_fast (full scale at code 127) | ≤ 1.0 MHz | 0.7891 | 0.6453 | 0.9804 |
+| trim_full_scale (at the picked code) | 0.995 to 1.005 MHz | 1.000 (64) | 0.9997 (21) | 1.0005 (121) |
+| trim_tempco (box, -40 to 85 C) | ≤ 50 ppm/K | 14.56 | 23.71 | 23.48 |
+| transfer_mid_code0 | -0.1 to 0.1 % FS | 0.04326 | – | – |
+| transfer_mid_code127 | -0.1 to 0.1 % FS | 0.03059 | – | – |
 
 The nonlinearity at codes 0 and 127 is run outside CI (`make nl-codes`). It read
 0.0144, 0.0146 and 0.0143% of full scale at code 0 and 0.0081, 0.0082 and
 0.0081% at code 127 at typ, slow_cold and fast_hot (design and decks of commit
-c6b68b2, datasheet section 16.3).
+c6b68b2, with Rin's former fixed part, datasheet section 16.3).
 
 The six planted faults were caught, each by the row or check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_kick_on_nb | the start-up kick of vfc_bias wired to NB | ref_startup: no settling time at any corner |
-| pulldown_size_s1_s2 | S1 and S2 drawn at the size of a weak pull-down | model_agreement: -4.51, -1.56 and -49.8 % at typ, slow_cold and fast_hot |
-| bias_pd_clamp_on_nb | the power-down clamp of PB, a PMOS to VDDA, wired to NB | standby_current: 246.3, 165.2 and 370.4 uA at typ, slow_cold and fast_hot |
+| pulldown_size_s1_s2 | S1 and S2 drawn at the size of a weak pull-down | model_agreement: -1.53 to -55.2 % over the three corners |
+| bias_pd_clamp_on_nb | the power-down clamp of PB, a PMOS to VDDA, wired to NB | standby_current: 165.2 to 370.4 uA over the three corners |
 | trim_segment_short | trim segment 5 drawn at the length of segment 4 | trim_monotonic: 2 codes step down at every corner |
-| rz_shorted | Rz bypassed by a Metal4 wire in the layout script | lvs of vfc_amp |
+| mux_ground_ignores_vin | the ground tie's gate line does not wait for the VIN gate | mux_in_open_pd: 0.427 and 0.792 pC at typ and fast_hot (0.172 at slow_cold) |
 | counter_window_end_drop | a pulse in a window's last cycle is dropped | counter_bench: 70 failures |
+
+The layout fault rz_shorted (Rz bypassed by a Metal4 wire in the layout
+script) is vfc_amp.toml's, and lvs caught it there.
 
 The counter rows come from three benches. counter_tb runs the self-checking
 testbench (tb/vfc_counter_tb.sv) and the reset test (tb/vfc_counter_reset_tb.sv)
@@ -236,13 +236,13 @@ has no periodic noise analysis.
 
 | Figure | Source | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Full scale (MHz) | model | 1.01518 | 0.830028 | 1.26129 |
-| Full scale (MHz) | transistors, model bench | 1.01491 | 0.829839 | 1.26092 |
-| Nonlinearity (% FS) | model | 0.008849 | 0.008637 | 0.009086 |
-| Nonlinearity (% FS) | transistors, nl bench | 0.01043 | 0.0104 | 0.01042 |
-| VG at S4 opening at full scale (mV) | model | -2.239 | -1.052 | -3.236 |
-| VG at S4 opening at full scale (mV) | transistors, model bench | -2.207 | -1.028 | -3.213 |
-| Input noise in 1 Hz to 10 kHz (uV rms) | model, estimate | 15.5 | 13.75 | 16.86 |
+| Full scale (MHz) | model | 1.00029 | 0.817853 | 1.24279 |
+| Full scale (MHz) | transistors, model bench | 1.00002 | 0.817665 | 1.24243 |
+| Nonlinearity (% FS) | model | 0.008719 | 0.008510 | 0.008956 |
+| Nonlinearity (% FS) | transistors, nl bench | 0.01025 | 0.01042 | 0.01022 |
+| VG at S4 opening at full scale (mV) | model | -2.240 | -1.057 | -3.235 |
+| VG at S4 opening at full scale (mV) | transistors, model bench | -2.216 | -1.038 | -3.218 |
+| Input noise in 1 Hz to 10 kHz (uV rms) | model, estimate | 15.53 | 13.78 | 16.89 |
 
 ## 3. Commands
 
