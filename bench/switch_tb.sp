@@ -23,6 +23,12 @@ VVG vg 0 0
 XSW vdda 0 vin vref x vg vg ct cb ph1 ph2 ph3 tsel0 tsel1 ib_sw 0 vdda vfc_switch
 CCT ct 0 2.5p
 
+* The interlock's cross-coupled gates and the reset's delay node left the
+* first point to ngspice's transient fallback. A 1e13 ohm shunt on every node
+* gives the search its footing; it carries 0.1 pA at 1 V against the 10 uA
+* drawn from X (doc/notes/153).
+.option rshunt=1e13
+
 .control
 dc vin 0 1.2 0.01
 let ron = (v(vin) - v(x))/10u

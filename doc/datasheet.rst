@@ -1110,9 +1110,12 @@ done or not run.
   (doc/notes/150, 152 and 154 to 156). Most of the time goes into the packets
   at full scale, where the truncation error sets the step, and into the test
   counter's 2732 transistors in the supply bench.
-- In the same run switch_tb reached its operating point only by ngspice's
-  transient fallback, which signoff notes. Its rows were met, but a node of the
-  switch's interlock or reset may have started unsettled there.
+- In the same run switch_tb reached its operating point at typ only by
+  ngspice's transient fallback, which signoff notes, and read
+  vin_gate_ron_change as 15.94 ohm (section 4). The deck now sets the shunt of
+  doc/notes/153, finds the point, and reads 14.10 ohm at typ and the same
+  figures as before at the other corners (``signoff sim``, 2026-12-27). No
+  clean-clone run has the new deck yet.
 - Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
   about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset
   lets go 1.4 times later than the amplifier needs (doc/notes/140).
