@@ -551,8 +551,9 @@ R34
   stopped at slow_cold. With the shunts and the ramp of doc/notes/153 the
   run of commit 0e0f0af met amp_offset in 50 of 50 samples (-3.99 to 3.16
   mV), model_agreement and every standby row at every corner. switch_tb
-  still reaches its operating point by the transient fallback in that run,
-  which signoff notes.
+  still reached its operating point at typ by the transient fallback in that
+  run and read vin_gate_ron_change 1.84 ohm high. It sets the same shunt
+  since, and ``signoff sim`` found the point at every corner (doc/notes/153).
 R35
   Read: bench/powerup.sp, bench/wakeup.sp and the R22 line above.
 R36
