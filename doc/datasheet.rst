@@ -1114,8 +1114,9 @@ done or not run.
   ngspice's transient fallback, which signoff notes, and read
   vin_gate_ron_change as 15.94 ohm (section 4). The deck now sets the shunt of
   doc/notes/153, finds the point, and reads 14.10 ohm at typ and the same
-  figures as before at the other corners (``signoff sim``, 2026-12-27). No
-  clean-clone run has the new deck yet.
+  figures as before at the other corners. The clean-clone ``.ci/run`` of
+  commit a786970 (2026-12-27, exit 0) read 14.10, 18.87 and 11.77 ohm and
+  noted no transient operating point in any bench.
 - Thin margins: at fast_hot the lowest VG after a wake-up clears its row by
   about 0.5 mV, in a packet of the climb at f_max, and at slow_cold the reset
   lets go 1.4 times later than the amplifier needs (doc/notes/140).
