@@ -26,9 +26,9 @@ RSRC  xa vin 50
 .nodeset v(vint)=1.06 v(sv)=0 v(vg)=0
 * As in model_dc.sp: Newton's search lost this operating point once the
 * switch's interlock and Cint reset were added, and a 1e13 ohm shunt on every
-* node gives it its footing (doc/notes/153). ngspice adds the shunt as a
-* conductance to each node's diagonal, without noise; even as a resistor its
-* current noise at VG would be 0.5% of Rin's in amplitude.
+* node gives it its footing (doc/notes/153). Even counted as a resistor's
+* thermal noise, its current noise at VG would be 0.02% of Rin's in amplitude
+* (the square root of 402 kohm over 10 Tohm).
 .option rshunt=1e13
 
 * ---- Rin alone against 4kTR ------------------------------------------------
