@@ -17,9 +17,10 @@ R25 to R30 come from a review of the signed-off macro's netlists, benches and
 sign-off, with a few short decks run beside them. R31 to R37 come from a
 third review, of power-down as built and of the plan for drawing. R31 to R33
 concern power-down and the input selection, R34 to R36 the benches and CI,
-and R37 the trim range. The table gives each failing case, its severity,
-the fix and the row or run that covers it. Rows are those of
-``signoff/vfc.toml`` and its included limits.
+and R37 the trim range. R39 comes from a reading of the datasheet; R38
+belongs to the drawing of the leaves and is not built. The table gives each
+failing case, its severity, the fix and the row or run that covers it. Rows
+are those of ``signoff/vfc.toml`` and its included limits.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +380,13 @@ the fix and the row or run that covers it. Rows are those of
        both ends of the range keep about 1.3% (doc/notes/133).
      - trim_range_fast, trim_range_slow and trim_step at every corner;
        ``make crossings`` with the trim benches
+   * - R39
+     - minor
+     - WSEL 4 to 6 at 50 MHz have pass bands from 0, which pass a part whose
+       FOUT never toggles; the supply-current figure gave no conditions.
+     - Step 1 asks for a band from 1 up; section 4 names supply.sp's
+       conditions.
+     - datasheet sections 4 and 12 (text)
 
 Runs
 ====

@@ -122,7 +122,7 @@ untrimmed part, unless it names another code.
 | amp_phase_margin | ≥ 60 deg | 66.37 | 66.88 | 64.78 | met |
 | full_scale | 0.75 to 1.35 MHz | 1.000 | 0.8177 | 1.242 | met |
 | ref_startup | ≤ 20 us | 8.922 | 9.049 | 8.853 | met |
-| supply_current | ≤ 400 uA | 177.8 | – | – | met |
+| supply_current (VIN = 1.0 V, test counter at CLK 10 MHz, WSEL 4) | ≤ 400 uA | 177.8 | – | – | met |
 | transfer_mid | -0.1 to 0.1 % FS | 0.03515 | – | – | met |
 | ref_test | -0.1 to 0.1 % FS | -0.02103 | -0.01867 | -0.02422 | met |
 | model_agreement | -1 to 1 % | 0.02657 | 0.02307 | 0.02901 | met |
