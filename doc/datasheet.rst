@@ -219,8 +219,8 @@ or the amplifier with vfc_amp as its extracted layout (capacitance only) and
 every other block as its schematic with estimated wire loads, "schematic" is a
 block bench on schematics alone. The Status column is the sign-off's judgement,
 and a stretch row gates nothing. The supply-current row runs at VIN = 1.0 V
-with the test counter at CLK 10 MHz and WSEL 4 (bench/supply.sp), and the
-counter's current rises with its clock.
+with the test counter at CLK 10 MHz and WSEL 4 (bench/supply.sp). The
+counter's current rises with its clock, and no other clock was run.
 
 .. include:: characteristics.rst
 
@@ -492,7 +492,8 @@ cycles.
 The tester proceeds as follows.
 
 1. Apply VDDA, VDDL and VREF (1.000 V from a source below 250 ohm, section 11).
-   Strap TSEL to 10 and WSEL to a window whose pass band starts at 1 or more.
+   Strap TSEL to 10 and WSEL to a window whose pass band at the CLK of step 2
+   starts at 1 or more.
 2. Hold RST_N low, start CLK (10 to 50 MHz), and release RST_N. The counter
    leaves reset on the second rising CLK edge after the release.
 3. Wait 50 us after power-up and after any change of TSEL or WSEL, then discard
@@ -508,9 +509,9 @@ exactly one word. The next table gives the expected count at the reference
 tie, f_ref x 2^WSEL / f_CLK, from the testmode and fs runs of section 4, and
 the pass band that follows from the full_scale row (0.75 to 1.35 MHz). A
 single word can read one count above or below its mean, because a window
-starts at any phase of FOUT. A band that starts at 0 (WSEL 4 to 6 at 50 MHz)
-also passes a part whose FOUT never toggles, so those windows cannot screen a
-part.
+starts at any phase of FOUT. A band that starts at 0 (WSEL 6 or below at
+50 MHz) also passes a part whose FOUT never toggles, so those windows cannot
+screen a part.
 
 .. include:: tester_counts.rst
 

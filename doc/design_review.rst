@@ -382,11 +382,10 @@ are those of ``signoff/vfc.toml`` and its included limits.
        ``make crossings`` with the trim benches
    * - R39
      - minor
-     - WSEL 4 to 6 at 50 MHz have pass bands from 0, which pass a part whose
-       FOUT never toggles; the supply-current figure gave no conditions.
-     - Step 1 asks for a band from 1 up; section 4 names supply.sp's
-       conditions.
-     - datasheet sections 4 and 12 (text)
+     - At 50 MHz, bands of WSEL 6 or below start at 0 and pass a dead FOUT;
+       the supply-current figure named no conditions.
+     - Step 1 needs a band from 1; section 4 names the conditions.
+     - text only
 
 Runs
 ====
