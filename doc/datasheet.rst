@@ -816,17 +816,17 @@ and after taken off. The next table gives the edges at which a closed tie
 opens, before the interlock (design of commit 975068d) and after it, from the
 runs of doc/notes/146 (schematic, 2026-12-26), at typ, slow_cold and fast_hot.
 
-========================= ==== ==================== ===================
-Edge                      Pin  Before (pC)          After (pC)
-========================= ==== ==================== ===================
-TSEL 00 to 01             VIN  1.76 / 1.69 / 1.85   0.21 / 0.17 / 0.26
+========================= ==== ===================== ===================
+Edge                      Pin  Before (pC)           After (pC)
+========================= ==== ===================== ===================
+TSEL 00 to 01             VIN  1.76 / 1.69 / 1.85    0.21 / 0.17 / 0.26
 TSEL 00 to 10             VIN  -1.64 / -0.97 / -2.17 0.21 / 0.17 / 0.26
-TSEL 00 to 10             VREF 1.77 / 1.11 / 2.30   -0.08 / -0.03 / -0.12
-TSEL 10 to 00             VREF 0.53 / 0.14 / 1.04   0.16 / 0.12 / 0.20
-TSEL 10 to 01             VREF 1.24 / 1.08 / 1.34   0.16 / 0.12 / 0.20
-PD rising at TSEL 00      VIN  1.83 / 2.41 / 1.08   0.22 / 0.17 / 0.26
-PD rising at TSEL 10      VREF 2.09 / 2.73 / 1.01   0.17 / 0.12 / 0.22
-========================= ==== ==================== ===================
+TSEL 00 to 10             VREF 1.77 / 1.11 / 2.30    -0.08 / -0.03 / -0.12
+TSEL 10 to 00             VREF 0.53 / 0.14 / 1.04    0.16 / 0.12 / 0.20
+TSEL 10 to 01             VREF 1.24 / 1.08 / 1.34    0.16 / 0.12 / 0.20
+PD rising at TSEL 00      VIN  1.83 / 2.41 / 1.08    0.22 / 0.17 / 0.26
+PD rising at TSEL 10      VREF 2.09 / 2.73 / 1.01    0.17 / 0.12 / 0.22
+========================= ==== ===================== ===================
 
 Before, the peak currents reached 2.2 mA. After, a pin gives up only the gate
 charge of the tie that opens, at most 0.34 pC for the 44 um NMOS, with peaks
